@@ -1,0 +1,123 @@
+# Kokra
+
+Kokra is the detector channel of a bioimpedance body-composition chip in IHP SG13G2. It takes the
+differential voltage sensed across a body segment at 20, 50 or 100 kHz and returns a
+ground-referenced, full-wave rectified signal whose mean is four times the mean sensed magnitude.
+A gain stage doubles the difference, a comparator finds its sign, a mux swaps the pair so that
+`a` always holds the larger side, and a differential difference amplifier (DDA) turns
+2(a - b) into an output referred to vss. The whole channel runs on one 3.0 to 3.6 V supply with
+sg13_hv devices, rppd resistors and cap_cmim capacitors.
+
+```
+ inp ─┐   ┌──────────────┐ outp  ┌────────────┐ a   ┌───────────────┐
+      ├──►│ gain_stage   ├──┬───►│ swap_mux   ├────►│ level_shifter ├──► out ──[100k]──┬── filter
+ inn ─┘   │ 2 op-amps    │  │ ┌─►│ 4 TGs      ├────►│ DDA           │                [100p]
+          │ Ad 2, Acm 1  ├──┼─┘  └─────▲──────┘ b   │ out = 2(a - b)│                  │
+          └──────────────┘  │ outn     │ sel, selb  └───────────────┘                 vss
+                            └──►┌──────┴─────┐
+                                │ comparator │      bias: beta multiplier with start-up,
+                                └────────────┘      a 10 uA sink to every block
+```
+
+## Results
+
+Every figure below is from the schematic with estimated wire loads (no block is drawn yet), run
+with `signoff sim signoff/kokra.toml BENCH --corner CORNER` on 2026-12-22. CI runs the same
+benches through `signoff run`. The limits are the specification's, except the four project rows
+at the end, which hold the block targets that the channel rows rest on.
+
+| Row | Bench figure | Limit | Typical | Slow | Fast |
+|---|---|---|---|---|---|
+| mean_error_typical | rectify.mean_error_pct, 0.5 V at 20, 50, 100 kHz | ±2 % | 0.098 % | | |
+| mean_error | same | ±2 % | 0.098 % | 0.111 % | 0.133 % |
+| mean_error_stretch | same | ±1 % (stretch) | 0.098 % | 0.111 % | 0.133 % |
+| linearity | linearity.linearity_pct, 5 to 100 % of full scale | 0.5 % max | 0.0068 % | 0.0029 % | 0.0236 % |
+| zero_input | zero_input.out_mv, mean + 3 sigma of 30 seeds | 40 mV max | 24.5 mV | | |
+| swing_peak | rectify.out_peak_v, 0.65 V at 20 kHz | 2.55 V min | | 2.602 V | |
+| swing_floor | rectify.out_min_v, 0.65 V at 20 kHz | 0.1 V max | | 0.034 V | |
+| swing_mean_error | rectify.mean_error_pct, 0.65 V at 20 kHz | ±2 % | | 0.092 % | |
+| comparator_delay | comparator.delay_ns, 10 mV overdrive | 50 ns max | 11.6 ns | 11.4 ns | 12.2 ns |
+| shifter_phase_margin | shifter_loop.pm_deg, lowest of out at 0.1, 1.3, 2.6 V | 55 deg min | 78.0 deg | 81.9 deg | 73.2 deg |
+| gain_phase_margin | gain_loop.pm_deg, worse of common and differential mode | 55 deg min | 69.3 deg | 73.3 deg | 64.6 deg |
+| bias_startup | startup.iref_ua, ramps of 1 us and 1 ms | 5 uA min | 10.4 uA | 8.6 uA | 13.3 uA |
+| power | rectify.power_mw, 0.5 V at 20, 50, 100 kHz | 5 mW max | 2.76 mW | | |
+| model_agreement | model.agreement_pct | 0.3 % max | not built | | |
+| shifter_gain_error | shifter_dc.gain_err_1v3_pct | ±0.3 % | 0.034 % | 0.063 % | 0.017 % |
+| shifter_full_steering | shifter_dc.irs_v | 1.8 V min | 2.27 V | 2.05 V | 2.63 V |
+| opamp_gain | opamp.a0_db | 70 dB min | 81.6 dB | 82.2 dB | 80.5 dB |
+| opamp_bandwidth | opamp.ugb_mhz | 10 MHz min | 15.5 MHz | 17.2 MHz | 14.1 MHz |
+
+Corners: typical is tt at 3.3 V and 27 C, slow is ss at 3.0 V and 0 C with slow resistors and
+capacitors, fast is ff at 3.6 V and 70 C with fast passives. Blank cells are corners that the row
+does not name. At the slow and fast corners the channel draws 2.08 and 3.83 mW, where no power
+row applies.
+
+What is not built yet (the Verilog-A model, the drawn level shifter, the mismatch target, the
+datasheet) is listed with its reason in `signoff/pending`, which CI prints.
+
+## Use
+
+The kit must be under `PDK_ROOT` (default `/opt/pdk`). The tools are ngspice 45 with OSDI,
+xschem, tclsh and GNU make, and `signoff`, the project's sign-off tool, which must be installed
+for the checks to run. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off.
+`SIGNOFF OPEN` means that every failing item stands in `signoff/pending`.
+
+    make run      # netlists the cells and runs the channel at typical (rectify at 20, 50, 100 kHz)
+    make check    # netlists, Tcl tests, then signoff run on every configuration in signoff/
+
+`make check` is the test command that CI (`.ci/run`) calls after installing what is missing.
+
+## Cells
+
+Leaf cells are xschem schematics in `cells/`, netlisted into `build/xschem/` by `make netlist`.
+The two levels above are SPICE in `spice/`.
+
+| Cell | View | Ports |
+|---|---|---|
+| opamp | xschem | vdd vss inp inn out ibias |
+| comparator | xschem | vdd vss inp inn sel selb ibias |
+| swap_mux | xschem | vdd vss inp inn sel selb a b |
+| level_shifter | xschem | vdd vss a b out ibias |
+| bias | xschem | vdd vss ibias_gainp ibias_gainn ibias_comparator ibias_shifter |
+| gain_stage | SPICE | vdd vss inp inn outp outn ibias_p ibias_n |
+| channel | SPICE | vdd vss inp inn out |
+
+- **opamp**: PMOS-input two-stage Miller amplifier, 200 uA, 3 pF with a 3.1 kohm zero resistor.
+- **comparator**: PMOS-input differential stage, NMOS gain stage and inverters that drive sel and
+  selb rail to rail, with a transmission gate matching the two paths.
+- **swap_mux**: four transmission gates of 10 um NMOS and PMOS.
+- **level_shifter**: two PMOS pairs with 40 uA split tails and a 54 kohm rppd between each pair's
+  sources, each input device in its own n-well tied to its source, folded into NMOS cascodes at
+  about 0.23 V, a PMOS common-source output stage and a divider of four 20 kohm units.
+- **bias**: NMOS beta multiplier with a 10 kohm rppd, a start-up injector and four 10 uA sinks.
+- **gain_stage**: the two op-amps with Rf, Rg = 2 Rf and Rf from four 20 kohm rppd units.
+
+## Benches
+
+Decks are in `benches/` and take their models, corner and supply from signoff. The channel
+testbench (`benches/channel_tb.spice`) drives a floating sine current into 1 kohm electrodes and an
+820 ohm, 1 nF body held at 1.0 V through 1 Mohm per side, and loads the output with 100 kohm and
+100 pF. The source amplitude is computed from the requested sensed peak and printed as
+src_peak_ua.
+
+| Bench | What it runs |
+|---|---|
+| rectify | channel, one settling period and two measured periods |
+| linearity | channel at seven amplitudes, line fit by `scripts/linearity_post.tcl` |
+| zero_input | channel without signal, 30 mismatch seeds |
+| comparator | comparator with the mux as its load, 10 mV overdrive steps |
+| shifter_loop | level shifter broken at the feedback gate, three output levels, by `scripts/shifter_loop.tcl` |
+| gain_loop | both op-amp loops broken at once, common and differential mode |
+| startup | bias block after supply ramps of 1 us and 1 ms |
+| shifter_dc | level shifter transfer from 10 mV to 1.4 V about 1.0 V, full-steering voltage |
+| opamp | op-amp open-loop gain, bandwidth and follower step |
+
+Two planted faults (`tests/faults/`) are [[fault]] entries of `signoff/kokra.toml`: the bias
+start-up injector left out, caught by bias_startup at the 1 us ramp, and one divider unit left
+out, caught by mean_error_typical. The Tcl measurement code has its own tests (`make test`).
+
+## CI time
+
+A whole `.ci/run` on this 8-core machine took about 4 minutes of wall time (see the closing
+section of the CI log for the exact figure). The simulations take about 7 minutes of CPU in all,
+so on 2 cores we expect about 6 minutes.
