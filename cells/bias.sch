@@ -37,7 +37,7 @@ T {W/L=5: 0.17 V overdrive at 10 uA} 290 240 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 0 400 0 0 {name=R1 w=2e-6 l=76e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 370 0 1 {name=l116 lab=nsrc}
 C {lab_pin.sym} 0 430 0 1 {name=l117 lab=vss}
-T {8.8 kohm: Iref 10 uA at typical} 40 440 0 0 0.2 0.2 {}
+T {about 10 kohm: Iref 10 uA at typical} 40 440 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 500 0 0 0 {name=MS1 l=20u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 520 -30 0 1 {name=l118 lab=vdd}
 C {lab_pin.sym} 480 0 0 0 {name=l119 lab=vss}

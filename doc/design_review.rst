@@ -49,8 +49,9 @@ Findings of the first review
      - ``benches/gain_loop.sp`` breaks both op-amp outputs at once and injects in phase and in
        anti-phase, by voltage and by current.
      - Row gain_phase_margin: common mode 69.3, differential 89.2 degrees at typical, 64.6 and
-       86.6 at fast. The single-break run for comparison is not made yet (pending
-       gain_loop_single_break).
+       86.6 at fast. One run outside CI broke the p-side output alone (the typical gain_loop
+       run folder with the control section changed) and read 83.1 degrees at 10.4 MHz, 14
+       degrees above the common-mode loop that it hides.
    * - R5
      - The mean-error budget was one sigma and left out the level-shifter offset, which lands on
        the mean at first order. CI runs the mean-error rows without mismatch.

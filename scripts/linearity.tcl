@@ -1,3 +1,5 @@
+source [file join [file dirname [info script]] table.tcl]
+
 namespace eval linearity {
     namespace export read_points fit percent
 }
@@ -6,31 +8,9 @@ namespace eval linearity {
 # One header line "amp out_mean in_mean", then one row per amplitude: the source amplitude, the
 # mean output and four times the mean magnitude of the sensed difference, all in volts.
 proc linearity::read_points {path} {
-    if {![file readable $path]} {
-        error "linearity sweep $path is missing"
-    }
-    set handle [open $path r]
-    set lines [split [string trim [read $handle]] \n]
-    close $handle
-
-    set header [regexp -all -inline {\S+} [lindex $lines 0]]
-    if {$header ne {amp out_mean in_mean}} {
-        error "linearity sweep $path: header is \"$header\", not \"amp out_mean in_mean\""
-    }
     set points {}
-    set number 1
-    foreach line [lrange $lines 1 end] {
-        incr number
-        set fields [regexp -all -inline {\S+} $line]
-        if {[llength $fields] != 3} {
-            error "linearity sweep $path: line $number has [llength $fields] fields"
-        }
-        foreach field $fields {
-            if {![string is double -strict $field]} {
-                error "linearity sweep $path: line $number holds \"$field\", not a number"
-            }
-        }
-        lassign $fields amp out_mean in_mean
+    foreach row [table::read $path "linearity sweep" {amp out_mean in_mean}] {
+        lassign $row amp out_mean in_mean
         lappend points [list $in_mean $out_mean]
     }
     return $points

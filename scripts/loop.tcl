@@ -1,3 +1,5 @@
+source [file join [file dirname [info script]] table.tcl]
+
 namespace eval loop {
     namespace export read_table phase_margin worst
 }
@@ -7,37 +9,15 @@ namespace eval loop {
 # "frequency loop_re loop_im", then one row per frequency with the real and imaginary parts of
 # the loop gain T, where T is positive at low frequency for negative feedback.
 proc loop::read_table {path} {
-    if {![file readable $path]} {
-        error "loop table $path is missing"
-    }
-    set handle [open $path r]
-    set lines [split [string trim [read $handle]] \n]
-    close $handle
-
-    set header [string trim [lindex $lines 0]]
-    if {[regexp -all {\S+} $header] != 3 || [lindex $header 0] ne "frequency"
-            || [lindex $header 1] ne "loop_re" || [lindex $header 2] ne "loop_im"} {
-        error "loop table $path: header is \"$header\", not \"frequency loop_re loop_im\""
-    }
-
     set rows {}
     set number 1
-    foreach line [lrange $lines 1 end] {
+    foreach row [table::read $path "loop table" {frequency loop_re loop_im}] {
         incr number
-        set fields [regexp -all -inline {\S+} $line]
-        if {[llength $fields] != 3} {
-            error "loop table $path: line $number has [llength $fields] fields"
-        }
-        foreach field $fields {
-            if {![string is double -strict $field]} {
-                error "loop table $path: line $number holds \"$field\", not a number"
-            }
-        }
-        lassign $fields frequency re im
+        lassign $row frequency re im
         if {$frequency <= 0} {
             error "loop table $path: line $number has frequency $frequency"
         }
-        lappend rows [list $frequency $re $im]
+        lappend rows $row
     }
     if {[llength $rows] < 2} {
         error "loop table $path holds [llength $rows] rows"
