@@ -23,8 +23,9 @@ sg13_hv devices, rppd resistors and cap_cmim capacitors.
 
 Every figure below is from the schematic with estimated wire loads (no block is drawn yet), run
 with `signoff sim signoff/kokra.toml BENCH --corner CORNER` on 2026-12-22. The whole
-`signoff run` of CI on a clean clone gave the same worst figure for every row. The limits are the specification's, except the four project rows
-at the end, which hold the block targets that the channel rows rest on.
+`signoff run` of CI on a clean clone gave the same worst figure for every row. The limits are
+the specification's, except the four project rows at the end, which hold the block targets that
+the channel rows rest on.
 
 | Row | Bench figure | Limit | Typical | Slow | Fast |
 |---|---|---|---|---|---|
@@ -118,6 +119,6 @@ out, caught by mean_error_typical. The Tcl measurement code has its own tests (`
 
 ## CI time
 
-A whole `.ci/run` on a clean clone took 1 minute 22 seconds of wall time on 8 cores, with
-7.6 minutes of CPU, nearly all of it ngspice. On 2 cores we expect about 5 minutes, since the
+Two whole `.ci/run`s on clean clones on 2026-12-22 took 1 minute 22 seconds and 1 minute
+9 seconds of wall time on 8 cores, with 7.6 and 6.6 minutes of CPU, nearly all of it ngspice. On 2 cores we expect about 5 minutes, since the
 runs are independent and the netlisting and tests take seconds.
