@@ -1,4 +1,4 @@
-comparator delay at 10 mV overdrive, loaded by the swap mux
+comparator delay and select edges at 10 mV overdrive, loaded by the swap mux and the level shifter
 .param vcm=1.0 predrive=100m overdrive=10m tedge=1n
 .param tfirst=400n tmiddle=900n tsecond=1100n tstop=1400n
 .csparam vsup={vdd}
@@ -8,6 +8,7 @@ comparator delay at 10 mV overdrive, loaded by the swap mux
 * SUPPLY AND BIAS
 Vdd vdd 0 {vdd}
 Ibias ibias 0 10u
+xbias vdd 0 nc_gainp nc_gainn nc_comparator ib_shifter bias
 
 * DIFFERENTIAL STEPS ABOUT VCM
 Vsrcp srcp 0 PWL(0 {vcm-predrive/2} {tfirst} {vcm-predrive/2} {tfirst+tedge} {vcm+overdrive/2}
@@ -19,12 +20,17 @@ Vsrcn srcn 0 PWL(0 {vcm+predrive/2} {tfirst} {vcm+predrive/2} {tfirst+tedge} {vc
 Rsrcp srcp inp 100
 Rsrcn srcn inn 100
 
-* COMPARATOR AND MUX
-* The mux takes the same two nodes as the comparator, as the gain-stage outputs do in the channel.
+* COMPARATOR, MUX AND LEVEL SHIFTER
+* sel and selb drive the mux and the level shifter's exchange, with the channel's wire loads.
 Xcomparator vdd 0 inp inn sel selb ibias comparator
-Xmux vdd 0 inp inn sel selb a b swap_mux
-Ca a 0 2p
-Cb b 0 2p
+Xmux vdd 0 outp outn sel selb a b swap_mux
+Xshifter vdd 0 a b out ib_shifter sel selb level_shifter
+Xw_sel sel 0 cparasitic C=20f
+Xw_selb selb 0 cparasitic C=20f
+Vcm_p outp 0 {vcm+0.3}
+Vcm_n outn 0 {vcm-0.3}
+Xrl out lp 0 rhigh w=1e-6 l=67.5e-6 m=1 b=0
+Xcl lp 0 cap_cmim w=258e-6 l=258e-6 m=1
 
 .save v(inp) v(inn) v(sel) v(selb) i(Vdd)
 .tran 0.1n {tstop}
@@ -65,6 +71,21 @@ let skew_rise = abs(rise_sel - rise_selb)
 let skew_fall = abs(fall_sel - fall_selb)
 let skew_ns = 0.5e9*(skew_rise + skew_fall + abs(skew_rise - skew_fall))
 let idd_ua = -0.5e6*(idd_low + idd_high - abs(idd_low - idd_high))
+
+* SELECT EDGES, 10 TO 90 PERCENT
+let v10 = 0.1*vsup
+let v90 = 0.9*vsup
+meas tran sel_r10 when v(sel)=v10 rise=1
+meas tran sel_r90 when v(sel)=v90 rise=1
+meas tran sel_f90 when v(sel)=v90 fall=1
+meas tran sel_f10 when v(sel)=v10 fall=1
+meas tran selb_r10 when v(selb)=v10 rise=1
+meas tran selb_r90 when v(selb)=v90 rise=1
+meas tran selb_f90 when v(selb)=v90 fall=1
+meas tran selb_f10 when v(selb)=v10 fall=1
+let edge_sel = 0.5*((sel_r90 - sel_r10) + (sel_f10 - sel_f90) + abs((sel_r90 - sel_r10) - (sel_f10 - sel_f90)))
+let edge_selb = 0.5*((selb_r90 - selb_r10) + (selb_f10 - selb_f90) + abs((selb_r90 - selb_r10) - (selb_f10 - selb_f90)))
+let edge_ns = 0.5e9*(edge_sel + edge_selb + abs(edge_sel - edge_selb))
 let gap_low = 0.5*(sel_low + selb_low + abs(sel_low - selb_low))
 let gap_high = vsup - 0.5*(sel_high + selb_high - abs(sel_high - selb_high))
 let rail_gap_mv = 0.5e3*(gap_low + gap_high + abs(gap_low - gap_high))
@@ -75,5 +96,6 @@ echo "delay_ns = $&delay_ns"
 echo "skew_ns = $&skew_ns"
 echo "idd_ua = $&idd_ua"
 echo "rail_gap_mv = $&rail_gap_mv"
+echo "edge_ns = $&edge_ns"
 .endc
 .end

@@ -13,9 +13,9 @@ xbias vdd 0 ib_gainp ib_gainn ib_comparator ib_shifter bias
 xamp_p vdd 0 inp fbp op_p ib_gainp opamp
 xamp_n vdd 0 inn fbn op_n ib_gainn opamp
 xnet outp fbp fbn outn 0 gain_network
-xcomparator vdd 0 outp outn sel selb ib_comparator comparator
+xcomparator vdd 0 inp inn sel selb ib_comparator comparator
 xmux vdd 0 outp outn sel selb a b swap_mux
-xshifter vdd 0 a b out ib_shifter level_shifter
+xshifter vdd 0 a b out ib_shifter sel selb level_shifter
 
 * WIRE LOADS AS IN THE CHANNEL
 xw_outp outp 0 cparasitic C=40f

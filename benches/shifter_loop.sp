@@ -8,7 +8,12 @@ level-shifter loop gain, broken at the feedback pair's gate
 
 vdd vdd 0 {vdd}
 xbias vdd 0 nc_gainp nc_gainn nc_comparator ib_shifter bias
-xdut vdd 0 a b out ib_shifter fb fbg level_shifter_loopbreak
+xdut vdd 0 a b out ib_shifter sel selb g3 fbg level_shifter_loopbreak
+
+* SELECT LINES HELD WITH SEL HIGH
+* The exchange swaps matched devices, so the loop is the same in both states.
+vsel sel 0 {vdd}
+vselb selb 0 0
 
 * INPUTS THROUGH THE MUX SWITCHES
 va va 0 {1.0 + dset/2}
@@ -21,8 +26,8 @@ xrload out filt 0 rhigh w=1e-6 l=67.5e-6 m=1 b=0
 xcload filt 0 cap_cmim w=258e-6 l=258e-6 m=1
 
 * BREAK: fbg is the loop input, fb the returned signal
-vz fbg fb dc 0 ac 1
-iz 0 fb dc 0 ac 0
+vz fbg g3 dc 0 ac 1
+iz 0 g3 dc 0 ac 0
 
 .control
 set wr_singlescale
@@ -32,7 +37,7 @@ let vout = v(out)
 echo "out_v $&vout" > op.dat
 
 ac dec 20 1 1g
-let vd1 = v(fb)
+let vd1 = v(g3)
 let vg1 = v(fbg)
 alter vz ac = 0
 alter iz ac = 1

@@ -104,3 +104,111 @@ Cases of the second reading
      - Fixed in the bench. ``scripts/shifter_loop.tcl`` sets a minus b for outputs near 0.1, 1.3
        and 2.6 V, keeps the divider loaded by the real feedback gate and prints the lowest.
      - Row shifter_phase_margin: 78.0 degrees typical (78.2 at 1.3 V), 81.9 slow, 73.2 fast.
+
+Findings on the offset cancellation
+-----------------------------------
+
+The plan's section on offset cancellation was read once more before it was built (findings A1
+to A4). Figures below are from the extracted level shifter in the channel unless a row names the
+schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 12 26 30
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - A1
+     - The cancelled residue was not measured, and a check that the two states' offsets are
+       near opposite fails at nominal and on seeds with a small exchanged part.
+     - Stretch row at risk.
+     - shifter_dc runs each seed in both states and prints half the sum (residue) and half
+       the difference (cancelled part). The residue was over budget at first, so the input
+       devices and NMOS cascodes were enlarged and the feedback pair is exchanged by its
+       devices (``doc/notes/residue.rst``).
+     - Row shifter_residue, mean and three sigma within ±1.8 mV over 30 seeds at every corner.
+       The split by device group is in ``doc/offset_split.rst`` (schematic, 0.35 mV sigma).
+   * - A2
+     - One drop rule cannot hold for tail switches into the low source node beside the gate
+       at vss.
+     - Loads the select lines, no row by itself.
+     - A rule per node: 10 mV at ss, 3.0 V, 0 C into the high nodes, saturation allowed on the
+       low node. The feedback pair's tails no longer switch at all, since that pair is exchanged
+       by its gates and drains.
+     - shifter_headroom, once on the schematic (``doc/crossings.rst``): at ss, 3.0 V, 0 C the
+       tails keep 0.38 V beyond saturation, the sinks 0.051 V and the loads 0.17 V, and the
+       drops are 9.2 mV into s1, 6.5 mV in a sink switch and 4.7 mV in a feedback drain
+       switch. At ss, 3.0 V, 70 C with low resistors the margins are 0.34, 0.063 and 0.19 V
+       and the drops 17.6, 13.7 and 8.9 mV.
+   * - A3
+     - The comparator's delay was measured on the mux alone, its edges were not bounded, and a
+       tail could lose its path during an edge.
+     - comparator_delay could pass while the channel is slower; a glitch at every exchange.
+     - The exchange is driven inside the level shifter by make-before-break drivers, so the
+       select lines only see the drivers' inputs. The comparator bench loads sel and selb with
+       the mux and the level shifter.
+     - Row comparator_edge, at most 5 ns at every corner (1.4 to 1.6 ns), beside
+       comparator_delay (11.7 to 12.4 ns). ``make edges`` (channel at 100 kHz, typical, schematic):
+       the two states overlap for 0.6 to 0.8 ns and never both open. The fold nodes rise
+       by up to 0.22 V for a few ns after each edge and the source nodes by up to 0.13 V, and
+       every node is back within 10 mV of its course after 100 ns apart from the signal's own
+       movement.
+   * - A4
+     - The CI time budget left out the mismatch runs.
+     - The 30-minute aim only.
+     - Measured rates, given in the README for 8 cores and estimated for 2.
+     - The recorded time of a clean ``.ci/run``.
+
+Reading of the changed plan
+---------------------------
+
+The built design departs from the plan in three ways (``doc/offset_cancellation.rst``): the
+feedback pair is exchanged by its devices, the exchange has its own drivers, and the comparator
+takes the gain stage's inputs. One more reading, with the specification and the plan only,
+reported these cases.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 12 26 30
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+   * - B1
+     - As first written, the drivers read as an AND that turns a state on late and off early,
+       which would leave every source without a path for two inverter delays.
+     - Would block every row with the exchange active.
+     - The drivers were already make-before-break: the line of state A is the AND of selb and
+       its delayed copy, so A turns on when selb falls and off only once the delayed selb has
+       risen. The text now says which line drives what, and the gate switches of the feedback
+       pair take the other state's line.
+     - ``make edges``: overlap 0.6 to 0.8 ns, no interval with both states open.
+   * - B2
+     - If only the signal pair were enlarged, the two pairs' Gm would differ by about 2 %.
+     - Would block the mean-error rows.
+     - All four input devices are 800 um by 2 um.
+     - Row shifter_gain_error at every corner; level_shifter.toml's own row on the extracted
+       cell.
+   * - B3
+     - With the comparator on inp and inn, its own offset counts twice against the gain
+       stage's output and the gain stage's offset is no longer seen, so at small signals the
+       swap moves by microseconds.
+     - Costs margin on small signals with mismatch. No row runs mismatch there.
+     - Accepted. On outp and outn the comparator chatters through the mux, and 3 of 30 seeds
+       stopped at 5 % of full scale. A comparator with a smaller offset would win part of the
+       loss back.
+     - Rectify at 25 mV peak, 20 kHz, 30 seeds, typical, schematic: mean error -0.51 % of the
+       reading with 2.52 % sigma (0.13 % of the full-scale mean). The same run with the
+       comparator on outp and outn gave 0.49 % and 1.46 % on the 27 seeds that completed.
+   * - B4
+     - Under the constant-gm bias the branch currents rise at ss, 3.0 V, 70 C with low
+       resistors, so the switch drops grow and the sinks could leave saturation.
+     - Margin on mean error and linearity at that crossing.
+     - None needed: the sinks keep 0.063 V beyond saturation there, more than at 0 C.
+     - shifter_headroom at ss, 3.0 V, 70 C with fast passives (A2), and every block's bench and
+       rectify at that crossing (``doc/crossings.rst``).

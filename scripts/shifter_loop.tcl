@@ -32,7 +32,7 @@ set run_dir $env(SIGNOFF_DIR)
 
 # BROKEN COPY OF THE CELL
 if {[catch {
-    set broken [netlist::break_gates [slurp $env(SIGNOFF_NETLIST)] level_shifter fb fbg]
+    set broken [netlist::break_gates [slurp $env(SIGNOFF_NETLIST)] level_shifter g3 fbg]
 } message]} {
     fail $message
 }

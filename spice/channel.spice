@@ -3,9 +3,9 @@
 .subckt channel vdd vss inp inn out
 xbias vdd vss ib_gainp ib_gainn ib_comparator ib_shifter bias
 xgain vdd vss inp inn outp outn ib_gainp ib_gainn gain_stage
-xcomparator vdd vss outp outn sel selb ib_comparator comparator
+xcomparator vdd vss inp inn sel selb ib_comparator comparator
 xmux vdd vss outp outn sel selb a b swap_mux
-xshifter vdd vss a b out ib_shifter level_shifter
+xshifter vdd vss a b out ib_shifter sel selb level_shifter
 
 * wire loads between the blocks
 xw_outp outp vss cparasitic C=40f

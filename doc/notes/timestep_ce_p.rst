@@ -1,0 +1,21 @@
+Rectify runs stopped just before a comparator decision
+======================================================
+
+A rectify run at 40 mV peak, 50 kHz, with a 50 ohm body and mismatch seed 22 at typical stopped
+at 14.06 us with "timestep too small; trouble with node ce_p". On the channel with the exchange
+the same stop came in most 20 kHz runs and in 10 to 12 of 30 seeds at 100 kHz, always in the
+last tens of ns before sel changed.
+
+ce_p is the testbench node between the floating current source and its electrode resistor. It
+has no capacitance, so ngspice names it once the Newton iteration fails, but a 10 pF capacitor
+on it did not help. The failing step starts from an accepted point while the comparator's
+internal nodes are already moving. Each of these cured it on the failing runs: a max step of
+2 ns (103 s a run instead of 8), backward Euler (35 s), and a charge tolerance of 1e-15 C
+instead of the default 1e-14 C (14 s). ngspice's default charge tolerance is larger than the
+charge that the comparator's small nodes move, so the step control let the step grow into
+the decision.
+
+Every bench now runs with chgtol=1e-15 (``[spice]`` in ``signoff/kokra.toml``). The seed-22
+case completes on the first channel (-9.9 % mean error at 40 mV, from its 4.4 mV level-shifter
+offset) and on the present one, and rectify at 40 mV completes over the body range of the
+specification (50 and 820 ohm, 0.1 and 1 nF) with mean errors from 0.19 to 0.20 % at typical.

@@ -5,18 +5,21 @@ differential voltage sensed across a body segment at 20, 50 or 100 kHz and retur
 ground-referenced, full-wave rectified signal whose mean is four times the mean sensed magnitude.
 A gain stage doubles the difference, a comparator finds its sign, a mux swaps the pair so that
 `a` always holds the larger side, and a differential difference amplifier (DDA) turns
-2(a - b) into an output referred to vss. The whole channel runs on one 3.0 to 3.6 V supply with
+2(a - b) into an output referred to vss. The level shifter exchanges its matched current sources
+and its feedback pair on every comparator decision, so that most of its offset cancels in the
+mean output of an untrimmed part. The whole channel runs on one 3.0 to 3.6 V supply with
 sg13_hv devices, rppd resistors and cap_cmim capacitors.
 
 ```
- inp ─┐   ┌──────────────┐ outp  ┌────────────┐ a   ┌───────────────┐
-      ├──►│ gain_stage   ├──┬───►│ swap_mux   ├────►│ level_shifter ├──► out ──[100k]──┬── filter
- inn ─┘   │ 2 op-amps    │  │ ┌─►│ 4 TGs      ├────►│ DDA           │                [100p]
-          │ Ad 2, Acm 1  ├──┼─┘  └─────▲──────┘ b   │ out = 2(a - b)│                  │
-          └──────────────┘  │ outn     │ sel, selb  └───────────────┘                 vss
-                            └──►┌──────┴─────┐
-                                │ comparator │      bias: beta multiplier with start-up,
-                                └────────────┘      a 10 uA sink to every block
+ inp ─┬───►┌──────────────┐ outp  ┌────────────┐ a   ┌───────────────┐
+      │    │ gain_stage   ├──────►│ swap_mux   ├────►│ level_shifter ├──► out ──[100k]──┬── filter
+ inn ─┼─┬─►│ 2 op-amps    │ outn  │ 4 TGs      │ b   │ DDA, exchange │                [100p]
+      │ │  │ Ad 2, Acm 1  ├──────►│            ├────►│ out = 2(a - b)│                  │
+      │ │  └──────────────┘       └─────▲──────┘     └───────▲───────┘                 vss
+      │ │                               │ sel, selb          │
+      └─┴──►┌────────────┐              │                    │
+            │ comparator ├──────────────┴────────────────────┘
+            └────────────┘     bias: beta multiplier with start-up, a 10 uA sink to every block
 ```
 
 ## Results
@@ -59,39 +62,59 @@ datasheet) is listed with its reason in `signoff/pending`, which CI prints.
 ## Use
 
 The kit must be under `PDK_ROOT` (default `/opt/pdk`). The tools are ngspice 45 with OSDI,
-xschem, tclsh and GNU make, and `signoff`, the project's sign-off tool, which must be installed
-for the checks to run. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off.
-`SIGNOFF OPEN` means that every failing item stands in `signoff/pending`.
+xschem, Magic, tclsh and GNU make, and `signoff`, the project's sign-off tool, which must be
+installed for the checks to run. Only a last line of `SIGNOFF PASS` from `signoff run` is signed
+off. `SIGNOFF OPEN` means that every failing item stands in `signoff/pending`.
 
-    make run      # netlists the cells and runs the channel at typical (rectify at 20, 50, 100 kHz)
-    make check    # netlists, Tcl tests, then signoff run on every configuration in signoff/
+    make run            # netlists and draws the cells, runs the channel at typical
+    make check          # netlists, layout, Tcl tests, then signoff run on every configuration
+    make crossings      # every block's bench at the crossings of the ranges, once (doc/crossings.rst)
+    make offset-split   # level-shifter offset by device group over 30 seeds (doc/offset_split.rst)
+    make edges          # level-shifter nodes after each select edge, channel at 100 kHz
 
 `make check` is the test command that CI (`.ci/run`) calls after installing what is missing.
 
 ## Cells
 
 Leaf cells are xschem schematics in `cells/`, netlisted into `build/xschem/` by `make netlist`.
-The two levels above are SPICE in `spice/`.
+The two levels above are SPICE in `spice/`. The level shifter is also drawn: `make layout` runs
+`layout/level_shifter.tcl` in Magic and writes `build/layout/level_shifter.gds`, and every row of
+`signoff/kokra.toml` simulates its extracted netlist (capacitance only).
 
 | Cell | View | Ports |
 |---|---|---|
 | opamp | xschem | vdd vss inp inn out ibias |
 | comparator | xschem | vdd vss inp inn sel selb ibias |
 | swap_mux | xschem | vdd vss inp inn sel selb a b |
-| level_shifter | xschem | vdd vss a b out ibias |
+| level_shifter | xschem, Magic layout | vdd vss a b out ibias sel selb |
 | bias | xschem | vdd vss ibias_gainp ibias_gainn ibias_comparator ibias_shifter |
 | gain_stage | SPICE | vdd vss inp inn outp outn ibias_p ibias_n |
 | channel | SPICE | vdd vss inp inn out |
 
 - **opamp**: PMOS-input two-stage Miller amplifier, 200 uA, 3 pF with a 3.1 kohm zero resistor.
 - **comparator**: PMOS-input differential stage, NMOS gain stage and inverters that drive sel and
-  selb rail to rail, with a transmission gate matching the two paths.
+  selb rail to rail, with a transmission gate matching the two paths. In the channel it compares
+  the gain stage's inputs, which the mux cannot disturb (`doc/notes/select_chatter.rst`).
 - **swap_mux**: four transmission gates of 10 um NMOS and PMOS.
-- **level_shifter**: two PMOS pairs with 40 uA split tails and a 54 kohm rppd between each pair's
-  sources, each input device in its own n-well tied to its source, folded into NMOS cascodes at
-  about 0.23 V, a PMOS common-source output stage and a divider of four 20 kohm units.
+- **level_shifter**: two PMOS pairs of 800 um by 2 um devices with 40 uA split tails and a
+  54 kohm rppd between each pair's sources, each input device in its own n-well tied to its
+  source, folded into NMOS cascodes at about 0.23 V, a PMOS common-source output stage and a
+  divider of four 20 kohm units. The fold sinks, the signal pair's tails and the loads are
+  exchanged between the two sides on every decision, and the feedback pair trades its gates
+  and drains, through make-before-break drivers inside the cell (`doc/offset_cancellation.rst`).
 - **bias**: NMOS beta multiplier with a 10 kohm rppd, a start-up injector and four 10 uA sinks.
 - **gain_stage**: the two op-amps with Rf, Rg = 2 Rf and Rf from four 20 kohm rppd units.
+
+## Layout
+
+The level shifter is one Magic Tcl script that draws three groups with the kit's device
+generators and wires them in a top cell (about 369 um by 508 um). The input devices form two
+common-centroid quads of half devices, each half in its own n-well tied to its source, beside the
+interdigitated Rs strips. The tails and the bias mirror are twenty interdigitated fingers, the
+fold sinks twenty more with their references, and the divider is four unit strips in common
+centroid between two dummies. The exchange switches sit beside the nodes they serve. The cell
+passes DRC and LVS in `signoff/level_shifter.toml`, which also holds its gain at every corner on
+the extracted netlist, with the reference current from the bench.
 
 ## Benches
 
@@ -99,26 +122,23 @@ Decks are in `benches/` and take their models, corner and supply from signoff. T
 testbench (`benches/channel_tb.spice`) drives a floating sine current into 1 kohm electrodes and an
 820 ohm, 1 nF body held at 1.0 V through 1 Mohm per side, and loads the output with 100 kohm and
 100 pF. The source amplitude is computed from the requested sensed peak and printed as
-src_peak_ua.
+src_peak_ua. Every bench runs with a charge tolerance of 1e-15 C (`doc/notes/timestep_ce_p.rst`).
 
 | Bench | What it runs |
 |---|---|
 | rectify | channel, one settling period and two measured periods |
 | linearity | channel at seven amplitudes, line fit by `scripts/linearity_post.tcl` |
 | zero_input | channel without signal, 30 mismatch seeds |
-| comparator | comparator with the mux as its load, 10 mV overdrive steps |
+| comparator | comparator loaded by the mux and the level shifter, 10 mV overdrive steps |
 | shifter_loop | level shifter broken at the feedback gate, three output levels, by `scripts/shifter_loop.tcl` |
 | gain_loop | both op-amp loops broken at once, common and differential mode |
 | startup | bias block after supply ramps of 1 us and 1 ms |
-| shifter_dc | level shifter transfer from 10 mV to 1.4 V about 1.0 V, full-steering voltage |
+| shifter_dc | level shifter transfer in both select states, offset residue, full-steering voltage |
+| shifter_alone | the same transfer on the level shifter alone, for `signoff/level_shifter.toml` |
 | opamp | op-amp open-loop gain, bandwidth and follower step |
+| shifter_headroom, exchange_edges | outside CI, in `benches/crossings.toml` |
 
-Two planted faults (`tests/faults/`) are [[fault]] entries of `signoff/kokra.toml`: the bias
-start-up injector left out, caught by bias_startup at the 1 us ramp, and one divider unit left
-out, caught by mean_error_typical. The Tcl measurement code has its own tests (`make test`).
-
-## CI time
-
-Two whole `.ci/run`s on clean clones on 2026-12-22 took 1 minute 22 seconds and 1 minute
-9 seconds of wall time on 8 cores, with 7.6 and 6.6 minutes of CPU, nearly all of it ngspice. On 2 cores we expect about 5 minutes, since the
-runs are independent and the netlisting and tests take seconds.
+Three planted faults (`tests/faults/`) are [[fault]] entries: the bias start-up injector left
+out, caught by bias_startup at the 1 us ramp; one Rg unit of the gain stage left out, caught by
+mean_error_typical; and the well tie of one input half left off in the layout, caught by LVS in
+`signoff/level_shifter.toml`. The Tcl measurement code has its own tests (`make test`).
