@@ -160,7 +160,9 @@ schematic.
      - The CI time budget left out the mismatch runs.
      - The 30-minute aim only.
      - Measured rates, given in the README for 8 cores and estimated for 2.
-     - The recorded time of a clean ``.ci/run``.
+     - A clean ``.ci/run`` took 11 min 21 s on 8 cores and 82 min of CPU. The charge tolerance
+       that the exchange needs (``doc/notes/timestep_ce_p.rst``) doubles each channel run, so
+       2 cores would take about 42 min, over the 30-minute aim.
 
 Reading of the changed plan
 ---------------------------

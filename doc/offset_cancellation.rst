@@ -51,7 +51,8 @@ state B (gbp) is the AND of sel and its delayed copy. When sel falls, gbp falls 
 conducts, while gap rises only once the delayed selb has risen, so A opens a few ns later. The
 NMOS lines (gan, gbn) are the inverses of the PMOS lines, so both are high in the same overlap.
 Each state is held on by the other line's delayed copy, so the overlap holds as long as the skew
-between sel and selb is shorter than the delay (0.4 ns against about 2 ns).
+between sel and selb (0.43 ns in the comparator bench) is shorter than the delay. In the channel
+at 100 kHz and typical the two states overlap for 0.6 to 0.8 ns (``make edges``, schematic).
 
 The gate switches of the feedback pair use the other state's PMOS line as an active-high
 signal: fb reaches M3 through a switch driven by gbp, which is high only in state A. Both gate

@@ -1,3 +1,5 @@
+source [file join [file dirname [info script]] netlist.tcl]
+
 namespace eval groups {
     namespace export keep_only
 }
@@ -12,16 +14,8 @@ proc groups::keep_only {text patterns} {
     set cell ""
     set used [dict create]
     foreach pattern $patterns { dict set used $pattern 0 }
-    set lines {}
-    foreach line [split $text \n] {
-        if {[string match {+*} $line] && [llength $lines] > 0} {
-            lset lines end "[lindex $lines end] [string range $line 1 end]"
-        } else {
-            lappend lines $line
-        }
-    }
     set copy {}
-    foreach line $lines {
+    foreach line [netlist::logical_lines $text] {
         set fields [regexp -all -inline {\S+} $line]
         set keyword [string tolower [lindex $fields 0]]
         if {$keyword eq ".subckt"} {

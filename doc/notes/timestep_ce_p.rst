@@ -17,5 +17,7 @@ the decision.
 
 Every bench now runs with chgtol=1e-15 (``[spice]`` in ``signoff/kokra.toml``). The seed-22
 case completes on the first channel (-9.9 % mean error at 40 mV, from its 4.4 mV level-shifter
-offset) and on the present one, and rectify at 40 mV completes over the body range of the
-specification (50 and 820 ohm, 0.1 and 1 nF) with mean errors from 0.19 to 0.20 % at typical.
+offset). On the present channel with the extracted level shifter, all 30 seeds complete at
+40 mV with a 50 ohm body at typical (seed 22 at 0.17 %, sigma over the seeds 1.06 % of the
+reading). The row body_range holds rectify at 40 mV over the body range of the specification
+(50 and 820 ohm, 0.1 and 1 nF) at every corner.

@@ -24,40 +24,47 @@ sg13_hv devices, rppd resistors and cap_cmim capacitors.
 
 ## Results
 
-Every figure below is from the schematic with estimated wire loads (no block is drawn yet), run
-with `signoff sim signoff/kokra.toml BENCH --corner CORNER` on 2026-12-22. The whole
-`signoff run` of CI on a clean clone gave the same worst figure for every row. The limits are
-the specification's, except the four project rows at the end, which hold the block targets that
-the channel rows rest on.
+Every figure below is from the clean-clone CI run of 2026-12-22 (`signoff run` on
+`signoff/kokra.toml` and `signoff/level_shifter.toml`). The level shifter is its extracted layout
+(capacitance only) in every row. The other cells are schematics with estimated wire loads. The
+limits are the specification's, except the project rows after model_agreement, which hold the
+block targets that the channel rows rest on. Where a row runs several conditions, the worst is
+given. Mismatch rows give mean less and plus three sigma over seeds 1 to 30.
 
 | Row | Bench figure | Limit | Typical | Slow | Fast |
 |---|---|---|---|---|---|
-| mean_error_typical | rectify.mean_error_pct, 0.5 V at 20, 50, 100 kHz | ±2 % | 0.098 % | | |
-| mean_error | same | ±2 % | 0.098 % | 0.111 % | 0.133 % |
-| mean_error_stretch | same | ±1 % (stretch) | 0.098 % | 0.111 % | 0.133 % |
-| linearity | linearity.linearity_pct, 5 to 100 % of full scale | 0.5 % max | 0.0068 % | 0.0029 % | 0.0236 % |
-| zero_input | zero_input.out_mv, mean + 3 sigma of 30 seeds | 40 mV max | 24.5 mV | | |
-| swing_peak | rectify.out_peak_v, 0.65 V at 20 kHz | 2.55 V min | | 2.602 V | |
-| swing_floor | rectify.out_min_v, 0.65 V at 20 kHz | 0.1 V max | | 0.034 V | |
-| swing_mean_error | rectify.mean_error_pct, 0.65 V at 20 kHz | ±2 % | | 0.092 % | |
-| comparator_delay | comparator.delay_ns, 10 mV overdrive | 50 ns max | 11.6 ns | 11.4 ns | 12.2 ns |
-| shifter_phase_margin | shifter_loop.pm_deg, lowest of out at 0.1, 1.3, 2.6 V | 55 deg min | 78.0 deg | 81.9 deg | 73.2 deg |
-| gain_phase_margin | gain_loop.pm_deg, worse of common and differential mode | 55 deg min | 69.3 deg | 73.3 deg | 64.6 deg |
+| mean_error_typical | rectify.mean_error_pct, 0.5 V at 20, 50, 100 kHz | ±2 % | 0.031 % | | |
+| mean_error | same | ±2 % | 0.031 % | 0.057 % | 0.013 % |
+| mean_error_stretch | same | ±1 % (stretch) | 0.031 % | 0.057 % | 0.013 % |
+| mean_error_mismatch | rectify.mean_error_pct, 0.5 V at 50 kHz, 30 seeds | ±2 % | -0.31 to 0.35 % | -0.29 to 0.38 % | -0.32 to 0.33 % |
+| mean_error_mismatch_stretch | same | ±1 % (stretch) | -0.31 to 0.35 % | -0.29 to 0.38 % | -0.32 to 0.33 % |
+| linearity | linearity.linearity_pct, 5 to 100 % of full scale | 0.5 % max | 0.0055 % | 0.0046 % | 0.0095 % |
+| zero_input | zero_input.out_mv, mean + 3 sigma of 30 seeds | 40 mV max | 17.4 mV | | |
+| swing_peak | rectify.out_peak_v, 0.65 V at 20 kHz | 2.55 V min | | 2.601 V | |
+| swing_floor | rectify.out_min_v, 0.65 V at 20 kHz | 0.1 V max | | 0.035 V | |
+| swing_mean_error | rectify.mean_error_pct, 0.65 V at 20 kHz | ±2 % | | 0.040 % | |
+| comparator_delay | comparator.delay_ns, 10 mV overdrive | 50 ns max | 12.0 ns | 11.8 ns | 12.5 ns |
+| shifter_phase_margin | shifter_loop.pm_deg, lowest of out at 0.1, 1.3, 2.6 V | 55 deg min | 80.6 deg | 85.7 deg | 74.8 deg |
+| gain_phase_margin | gain_loop.pm_deg, worse of common and differential mode | 55 deg min | 68.1 deg | 72.3 deg | 63.4 deg |
 | bias_startup | startup.iref_ua, ramps of 1 us and 1 ms | 5 uA min | 10.4 uA | 8.6 uA | 13.3 uA |
 | power | rectify.power_mw, 0.5 V at 20, 50, 100 kHz | 5 mW max | 2.76 mW | | |
 | model_agreement | model.agreement_pct | 0.3 % max | not built | | |
-| shifter_gain_error | shifter_dc.gain_err_1v3_pct | ±0.3 % | 0.034 % | 0.063 % | 0.017 % |
+| shifter_gain_error | shifter_dc.gain_err_1v3_pct, worse select state | ±0.3 % | 0.0015 % | 0.029 % | -0.019 % |
 | shifter_full_steering | shifter_dc.irs_v | 1.8 V min | 2.27 V | 2.05 V | 2.63 V |
+| shifter_residue | shifter_dc.residue_mv, 30 seeds | ±1.8 mV | -0.49 to 0.71 mV | -0.51 to 0.71 mV | -0.41 to 0.77 mV |
+| body_range | rectify.mean_error_pct, 40 mV at 50 kHz, 50 and 820 ohm, 0.1 and 1 nF | ±2 % | 0.16 % | 0.10 % | 0.42 % |
+| comparator_edge | comparator.edge_ns, 10 to 90 % of sel and selb | 5 ns max | 1.6 ns | 1.8 ns | 1.6 ns |
 | opamp_gain | opamp.a0_db | 70 dB min | 81.6 dB | 82.2 dB | 80.5 dB |
 | opamp_bandwidth | opamp.ugb_mhz | 10 MHz min | 15.5 MHz | 17.2 MHz | 14.1 MHz |
+| level_shifter: shifter_gain_error | shifter_alone.gain_err_1v3_pct, cell alone | ±0.3 % | -0.0001 % | 0.042 % | -0.031 % |
 
 Corners: typical is tt at 3.3 V and 27 C, slow is ss at 3.0 V and 0 C with slow resistors and
 capacitors, fast is ff at 3.6 V and 70 C with fast passives. Blank cells are corners that the row
-does not name. At the slow and fast corners the channel draws 2.08 and 3.83 mW, where no power
-row applies.
-
-What is not built yet (the Verilog-A model, the drawn level shifter, the mismatch target, the
-datasheet) is listed with its reason in `signoff/pending`, which CI prints.
+does not name. The crossings of the ranges (slow and hot, fast at low supply, passives against
+transistors) are in `doc/crossings.rst`. `signoff/level_shifter.toml` ends SIGNOFF PASS, with
+DRC and LVS clean. `signoff/kokra.toml` ends SIGNOFF OPEN, because the Verilog-A model, its
+agreement row and fault, the long records and the datasheet are not built yet. They are listed
+with their reasons in `signoff/pending`, which CI prints.
 
 ## Use
 
@@ -142,3 +149,12 @@ Three planted faults (`tests/faults/`) are [[fault]] entries: the bias start-up 
 out, caught by bias_startup at the 1 us ramp; one Rg unit of the gain stage left out, caught by
 mean_error_typical; and the well tie of one input half left off in the layout, caught by LVS in
 `signoff/level_shifter.toml`. The Tcl measurement code has its own tests (`make test`).
+
+## CI time
+
+A whole `.ci/run` on a clean clone with an empty HOME on 2026-12-22 took 11 minutes 21 seconds
+of wall time on 8 cores and 82 minutes of CPU, nearly all of it ngspice, and two thirds of that
+in the 112 rectify runs (90 of them the mismatch seeds). The tighter charge tolerance roughly
+doubles the cost of a channel run. On 2 cores we expect about 42 minutes, over the 30-minute aim,
+since the runs are independent and the netlisting, layout and tests take seconds.
+
