@@ -1,5 +1,5 @@
 level-shifter loop gain, broken at the feedback pair's gate
-* Run by scripts/shifter_loop.tcl, which moves the gates on fb to fbg in a copy of the cell
+* Run by scripts/shifter_loop.tcl, which moves the gates on g3 to fbg in a copy of the cell
 * (level_shifter_loopbreak) and sets dset for outputs near 0.1, 1.3 and 2.6 V. The DC loop stays
 * closed through vz, so the operating point is the closed-loop one and the divider keeps its gate
 * load. Loop gain by double injection (voltage, then current) at the break.
@@ -25,7 +25,8 @@ rb vb b 1k
 xrload out filt 0 rhigh w=1e-6 l=67.5e-6 m=1 b=0
 xcload filt 0 cap_cmim w=258e-6 l=258e-6 m=1
 
-* BREAK: fbg is the loop input, fb the returned signal
+* BREAK: fbg is the loop input, g3 the returned signal. With sel high, g3 is the feedback
+* device's gate, joined to fb through its gate switch.
 vz fbg g3 dc 0 ac 1
 iz 0 g3 dc 0 ac 0
 

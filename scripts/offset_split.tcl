@@ -42,15 +42,17 @@ switch -- $action {
         lassign $argv - source_dir out_dir
         set cells [lsort [glob -nocomplain -directory $source_dir *.spice]]
         if {[llength $cells] == 0} { fail "no netlists in $source_dir" }
-        set text ""
-        foreach path $cells { append text [slurp $path] \n }
+        set texts [dict create]
+        foreach path $cells { dict set texts $path [slurp $path] }
         foreach group [lrange $argv 3 end] {
             if {![dict exists $group_table $group]} { fail "unknown group $group" }
-            if {[catch {groups::keep_only $text [dict get $group_table $group]} message]} {
+
+            # The whole set is checked once, so that a pattern matching no cell fails.
+            if {[catch {groups::keep_only [join [dict values $texts] \n] [dict get $group_table $group]} message]} {
                 fail "$group: $message"
             }
             file mkdir [file join $out_dir $group]
-            foreach path $cells {
+            dict for {path text} $texts {
                 # Patterns of other cells match nothing here, so each file takes only its own.
                 set own {}
                 set cell [file rootname [file tail $path]]
@@ -60,7 +62,7 @@ switch -- $action {
                     }
                 }
                 set handle [open [file join $out_dir $group [file tail $path]] w]
-                puts -nonewline $handle [groups::keep_only [slurp $path] $own]
+                puts -nonewline $handle [groups::keep_only $text $own]
                 close $handle
             }
         }
