@@ -3,7 +3,7 @@ Comparator chatter through the swap mux
 
 With the level-shifter input devices enlarged to 800 um by 2 um, the channel's comparator
 toggled every 3 to 5 ns while the supply settled (21 sel edges in the first 2.3 us of a 100 kHz
-rectify run at typical), and runs stopped with "timestep too small". The same chatter, weaker,
+rectify run at typical, schematic), and runs stopped with "timestep too small". The same chatter, weaker,
 is in the first channel: 7 edges in the zero_input run at typical, five of them during the
 supply ramp.
 

@@ -2,8 +2,8 @@ Level-shifter phase margin fell with the larger devices
 =======================================================
 
 Enlarging the input devices to 800 um by 2 um and the NMOS cascodes to 40 um by 4 um brought the
-level shifter's loop margin at the fast corner from 74 to 42 degrees (shifter_loop, output near
-1.3 V). The larger gate of the feedback device put a pole at fb against the 20 kohm divider,
+level shifter's loop margin at the fast corner from 74 to 42 degrees (shifter_loop on the
+schematic, output near 1.3 V). The larger gate of the feedback device put a pole at fb against the 20 kohm divider,
 and the cascodes' gate capacitance lowered the fold-node pole.
 
 CFF went from 0.22 to 0.73 pF, which cancels the fb pole again (a compensated divider needs CFF

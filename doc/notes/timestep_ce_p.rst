@@ -3,7 +3,7 @@ Rectify runs stopped just before a comparator decision
 
 A rectify run at 40 mV peak, 50 kHz, with a 50 ohm body and mismatch seed 22 at typical stopped
 at 14.06 us with "timestep too small; trouble with node ce_p". On the channel with the exchange
-the same stop came in most 20 kHz runs and in 10 to 12 of 30 seeds at 100 kHz, always in the
+(schematic) the same stop came in most 20 kHz runs and in 10 to 12 of 30 seeds at 100 kHz, always in the
 last tens of ns before sel changed.
 
 ce_p is the testbench node between the floating current source and its electrode resistor. It
