@@ -7,9 +7,11 @@ CELLS := opamp comparator swap_mux level_shifter bias
 CONFIG := signoff/kokra.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlist layout run test check clean offset-split crossings edges
+.PHONY: all netlist layout model run test check clean offset-split crossings edges noise
+.PHONY: records records-fit records-linearity records-frequency records-body
+.PHONY: plots plots-gnuplot plots-waveforms plots-layout plots-linearity plots-frequency plots-seeds
 
-all: netlist layout
+all: netlist layout model
 
 # LEAF NETLISTS
 # Always rebuilt, so that a patched schematic in a copy of the tree is netlisted again.
@@ -36,6 +38,13 @@ layout:
 	    || { echo "no level_shifter.gds (build/layout/magic.log)"; exit 1; }
 	@echo "drawn: level_shifter"
 
+# VERILOG-A MODEL
+model:
+	@mkdir -p build/model
+	@openvaf model/channel.va -o build/model/channel.osdi > build/model/openvaf.log 2>&1 \
+	    || { cat build/model/openvaf.log; echo "openvaf failed on model/channel.va"; exit 1; }
+	@echo "compiled: model/channel.va"
+
 # CHANNEL AT TYPICAL
 run: netlist layout
 	signoff sim $(CONFIG) rectify --corner typical
@@ -45,7 +54,7 @@ test:
 	tclsh tests/all.tcl
 
 # Every configuration is run whole, and the first one to fail fails the target.
-check: netlist layout test
+check: netlist layout model test
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 # OFFSET SPLIT
@@ -83,6 +92,105 @@ crossings: netlist layout
 # select edge.
 edges: netlist layout
 	signoff sim benches/crossings.toml exchange_edges --corner typical --out build/edges
+
+# LONG RECORDS
+# The Verilog-A model at each corner's fitted parameters over sweeps too long for CI. Each table
+# in doc/records/ names its command and date, and keeps the points that miss. The plots read the
+# data files in build/records/.
+RECORD_CORNERS := typical,slow,fast
+records: records-linearity records-frequency records-body
+
+records-fit: netlist layout model
+	@mkdir -p build/records
+	signoff sim $(CONFIG) model_fit --corner $(RECORD_CORNERS) -j $(JOBS) --out build/records/fit \
+	    > build/records/fit.log 2>&1 || { cat build/records/fit.log; exit 1; }
+
+records-linearity: records-fit
+	tclsh scripts/records.tcl linearity build/records/fit doc/records/linearity.rst build/records
+
+records-frequency: records-fit
+	tclsh scripts/records.tcl frequency build/records/fit doc/records/frequency.rst build/records
+
+records-body: records-fit
+	tclsh scripts/records.tcl body build/records/fit doc/records/body_range.rst build/records
+
+# DATASHEET PLOTS
+# PNGs for the datasheet, outside CI. Each step checks its data first and fails where a file is
+# missing or garbled. gnuplot-nox is installed here only when gnuplot is missing.
+PLOT_DIR ?= doc/plots
+PLOT_DATA ?= build/plots/data
+RECORDS ?= build/records
+RECORDS_SOURCE ?= model, fitted at each corner
+SEEDS_RUN ?= build/signoff/kokra
+SEEDS_SOURCE ?= transistors, extracted level shifter, mismatch seeds 1 to 30
+PYTHON_EXE ?= python3
+LYP := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp
+
+plots: plots-waveforms plots-layout plots-linearity plots-frequency plots-seeds
+
+plots-gnuplot:
+	@command -v gnuplot > /dev/null || { sudo=""; [ "$$(id -u)" -eq 0 ] || sudo=sudo; \
+	    $$sudo apt-get update -q && $$sudo env DEBIAN_FRONTEND=noninteractive apt-get install -y -q gnuplot-nox; }
+
+build/layout/level_shifter.gds:
+	$(MAKE) layout
+
+# The netlists are taken as built (make netlist), so that no other run sees them rewritten.
+plots-waveforms: build/layout/level_shifter.gds plots-gnuplot
+	@for cell in $(CELLS); do test -s build/xschem/$$cell.spice \
+	    || { echo "no build/xschem/$$cell.spice: run make netlist"; exit 1; }; done
+	@rm -rf build/plots/waveforms && mkdir -p build/plots $(PLOT_DIR) $(PLOT_DATA)
+	signoff sim benches/datasheet.toml waveforms --corner typical --out build/plots/waveforms \
+	    > build/plots/waveforms.log 2>&1 || { cat build/plots/waveforms.log; exit 1; }
+	tclsh scripts/plot_data.tcl waveforms build/plots/waveforms/spec/waveforms/typical/waveforms.dat \
+	    $(PLOT_DATA)/waveforms.dat
+	gnuplot -e "data='$(PLOT_DATA)/waveforms.dat'; output='$(PLOT_DIR)/waveforms.png'; \
+	    caption='transistors, extracted level shifter, typical'" scripts/plot_waveforms.gp \
+	    || { rm -f $(PLOT_DIR)/waveforms.png; exit 1; }
+
+plots-layout: build/layout/level_shifter.gds
+	@mkdir -p $(PLOT_DIR)
+	$(PYTHON_EXE) scripts/layout_png.py $< $(LYP) $(PLOT_DIR)/level_shifter.png \
+	    "drawn by layout/level_shifter.tcl"
+
+# Mean output and its error against amplitude at 50 kHz
+plots-linearity: plots-gnuplot
+	@mkdir -p $(PLOT_DIR) $(PLOT_DATA)
+	tclsh scripts/plot_data.tcl linearity $(RECORDS) 50000 $(PLOT_DATA)/linearity.dat
+	gnuplot -e "data='$(PLOT_DATA)/linearity.dat'; mean_output='$(PLOT_DIR)/mean_output.png'; \
+	    linearity='$(PLOT_DIR)/linearity.png'; caption='$(RECORDS_SOURCE)'" scripts/plot_linearity.gp \
+	    || { rm -f $(PLOT_DIR)/mean_output.png $(PLOT_DIR)/linearity.png; exit 1; }
+
+plots-frequency: plots-gnuplot
+	@mkdir -p $(PLOT_DIR) $(PLOT_DATA)
+	tclsh scripts/plot_data.tcl frequency $(RECORDS) $(PLOT_DATA)/frequency.dat
+	gnuplot -e "data='$(PLOT_DATA)/frequency.dat'; output='$(PLOT_DIR)/frequency.png'; \
+	    caption='$(RECORDS_SOURCE)'" scripts/plot_frequency.gp \
+	    || { rm -f $(PLOT_DIR)/frequency.png; exit 1; }
+
+plots-seeds: plots-gnuplot
+	@mkdir -p $(PLOT_DIR) $(PLOT_DATA)
+	tclsh scripts/plot_data.tcl seeds $(SEEDS_RUN) $(PLOT_DATA)/seeds.dat
+	gnuplot -e "data='$(PLOT_DATA)/seeds.dat'; output='$(PLOT_DIR)/seeds.png'; \
+	    caption='$(SEEDS_SOURCE)'" scripts/plot_seeds.gp \
+	    || { rm -f $(PLOT_DIR)/seeds.png; exit 1; }
+
+# NOISE ESTIMATE
+# .noise about each static select state at every corner, outside CI. The netlists and the
+# layout are taken as built (make netlist layout), so that this target never rewrites them under
+# other runs.
+NOISE_CORNERS := typical slow fast
+noise:
+	@for cell in $(CELLS); do test -s build/xschem/$$cell.spice \
+	    || { echo "no build/xschem/$$cell.spice: run make netlist"; exit 1; }; done
+	@test -s build/layout/level_shifter.gds || { echo "no level_shifter.gds: run make layout"; exit 1; }
+	@mkdir -p build/noise
+	@for corner in $(NOISE_CORNERS); do \
+	    echo "noise: $$corner"; \
+	    signoff sim benches/datasheet.toml noise --corner $$corner --out build/noise/$$corner \
+	        > build/noise/$$corner.log 2>&1 || { cat build/noise/$$corner.log; exit 1; }; \
+	done
+	tclsh scripts/noise_table.tcl doc/records/noise.rst $(addprefix build/noise/,$(NOISE_CORNERS))
 
 clean:
 	rm -rf build spec
