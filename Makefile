@@ -8,7 +8,7 @@ CONFIG := signoff/kokra.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all netlist layout model run test check clean offset-split crossings edges noise
-.PHONY: records records-fit records-linearity records-frequency records-body
+.PHONY: records records-fit records-linearity records-frequency records-body datasheet-table
 .PHONY: plots plots-gnuplot plots-waveforms plots-layout plots-linearity plots-frequency plots-seeds
 
 all: netlist layout model
@@ -113,6 +113,14 @@ records-frequency: records-fit
 
 records-body: records-fit
 	tclsh scripts/records.tcl body build/records/fit doc/records/body_range.rst build/records
+
+# DATASHEET TABLE
+# The electrical table of doc/datasheet.rst from the last run of each configuration, which
+# DATASHEET_RUN names in the table's heading.
+DATASHEET_RUN ?= signoff run --release
+datasheet-table:
+	tclsh scripts/datasheet_table.tcl doc/datasheet_figures.rst "$(DATASHEET_RUN)" \
+	    build/signoff/kokra=signoff/kokra.toml build/signoff/level_shifter=signoff/level_shifter.toml
 
 # DATASHEET PLOTS
 # PNGs for the datasheet, outside CI. Each step checks its data first and fails where a file is

@@ -1,0 +1,4 @@
+[[spec]]
+name = "swing_peak"
+figure = "rectify.out_peak_v"
+min = two

@@ -24,12 +24,15 @@ sg13_hv devices, rppd resistors and cap_cmim capacitors.
 
 ## Results
 
-Every figure below is from the clean-clone CI run of 2026-12-22 (`signoff run` on
-`signoff/kokra.toml` and `signoff/level_shifter.toml`). The level shifter is its extracted layout
-(capacitance only) in every row. The other cells are schematics with estimated wire loads. The
-limits are the specification's, except the project rows after model_agreement, which hold the
-block targets that the channel rows rest on. Where a row runs several conditions, the worst is
-given. Mismatch rows give mean less and plus three sigma over seeds 1 to 30.
+Every figure below is from the release run of 2026-12-23 (`signoff run --release` on
+`signoff/kokra.toml` and `signoff/level_shifter.toml`, at commit 0b4c9fb with the same circuits,
+benches and model as now), which ended SIGNOFF PASS on both. The level shifter is its extracted
+layout (capacitance only) in every row. The other cells are schematics with estimated wire
+loads. model_agreement compares the Verilog-A model, fitted at each corner from those blocks,
+with the transistors. The limits are the specification's, except the project rows after
+model_agreement, which hold the block targets that the channel rows rest on. Where a row runs
+several conditions, the worst is given. Mismatch rows give mean less and plus three sigma over
+seeds 1 to 30. The datasheet (`doc/datasheet.rst`) has every condition of every row.
 
 | Row | Bench figure | Limit | Typical | Slow | Fast |
 |---|---|---|---|---|---|
@@ -48,7 +51,7 @@ given. Mismatch rows give mean less and plus three sigma over seeds 1 to 30.
 | gain_phase_margin | gain_loop.pm_deg, worse of common and differential mode | 55 deg min | 68.1 deg | 72.3 deg | 63.4 deg |
 | bias_startup | startup.iref_ua, ramps of 1 us and 1 ms | 5 uA min | 10.4 uA | 8.6 uA | 13.3 uA |
 | power | rectify.power_mw, 0.5 V at 20, 50, 100 kHz | 5 mW max | 2.76 mW | | |
-| model_agreement | model.agreement_pct | 0.3 % max | not built | | |
+| model_agreement | model.agreement_pct, 0.5 V at 50 kHz | 0.3 % max | 0.035 % | 0.039 % | 0.014 % |
 | shifter_gain_error | shifter_dc.gain_err_1v3_pct, worse select state | ±0.3 % | 0.0015 % | 0.029 % | -0.019 % |
 | shifter_full_steering | shifter_dc.irs_v | 1.8 V min | 2.27 V | 2.05 V | 2.63 V |
 | shifter_residue | shifter_dc.residue_mv, 30 seeds | ±1.8 mV | -0.49 to 0.71 mV | -0.51 to 0.71 mV | -0.41 to 0.77 mV |
@@ -56,30 +59,45 @@ given. Mismatch rows give mean less and plus three sigma over seeds 1 to 30.
 | comparator_edge | comparator.edge_ns, 10 to 90 % of sel and selb | 5 ns max | 1.6 ns | 1.8 ns | 1.6 ns |
 | opamp_gain | opamp.a0_db | 70 dB min | 81.6 dB | 82.2 dB | 80.5 dB |
 | opamp_bandwidth | opamp.ugb_mhz | 10 MHz min | 15.5 MHz | 17.2 MHz | 14.1 MHz |
+| gain_stage_gain | model_fit.fit_ad, fitted gain-stage gain | 1.996 to 2.004 | 1.99969 | 1.99970 | 1.99966 |
+| shifter_bandwidth | model_fit.fit_fls_mhz, fitted level-shifter bandwidth | 2 MHz min | 3.10 MHz | 2.37 MHz | 4.23 MHz |
 | level_shifter: shifter_gain_error | shifter_alone.gain_err_1v3_pct, cell alone | ±0.3 % | -0.0001 % | 0.042 % | -0.031 % |
 
 Corners: typical is tt at 3.3 V and 27 C, slow is ss at 3.0 V and 0 C with slow resistors and
 capacitors, fast is ff at 3.6 V and 70 C with fast passives. Blank cells are corners that the row
 does not name. The crossings of the ranges (slow and hot, fast at low supply, passives against
-transistors) are in `doc/crossings.rst`. `signoff/level_shifter.toml` ends SIGNOFF PASS, with
-DRC and LVS clean. `signoff/kokra.toml` ends SIGNOFF OPEN, because the Verilog-A model, its
-agreement row and fault, the long records and the datasheet are not built yet. They are listed
-with their reasons in `signoff/pending`, which CI prints.
+transistors) are in `doc/crossings.rst`. `signoff/level_shifter.toml` also passes DRC and LVS.
+`signoff/pending` is empty: every row of the specification is met, and no part is left to
+build.
+
+The model's long records (`make records`, `doc/records/`) hold the linearity over 40
+amplitudes at 20, 50 and 100 kHz (at most 0.0049 % of the full-scale mean), the mean error from
+10 to 200 kHz (-0.058 to +0.033 %) and over the body range with the source at 800 uA (-0.024
+to +0.39 %). The noise is an estimate from .noise in each static select state
+(`doc/records/noise.rst`): 103.5 nV/sqrt(Hz) input-referred at 50 kHz and 22.8 uV rms over
+the filter's bandwidth at typical.
 
 ## Use
 
 The kit must be under `PDK_ROOT` (default `/opt/pdk`). The tools are ngspice 45 with OSDI,
-xschem, Magic, tclsh and GNU make, and `signoff`, the project's sign-off tool, which must be
-installed for the checks to run. Only a last line of `SIGNOFF PASS` from `signoff run` is signed
-off. `SIGNOFF OPEN` means that every failing item stands in `signoff/pending`.
+xschem, Magic, OpenVAF, tclsh and GNU make, and `signoff`, the project's sign-off tool, which
+must be installed for the checks to run. Only a last line of `SIGNOFF PASS` from `signoff run`
+is signed off. `SIGNOFF OPEN` means that every failing item stands in `signoff/pending`.
 
     make run            # netlists and draws the cells, runs the channel at typical
-    make check          # netlists, layout, Tcl tests, then signoff run on every configuration
+    make check          # netlists, layout, model, Tcl tests, then signoff run on every configuration
+    make records        # the model's long records at each corner's fit (doc/records/)
+    make noise          # .noise estimate in each select state at every corner (doc/records/noise.rst)
+    make datasheet-table  # the datasheet's electrical table from the last run of each configuration
+    make plots          # the datasheet's PNGs (installs Debian's gnuplot-nox where gnuplot is missing)
     make crossings      # every block's bench at the crossings of the ranges, once (doc/crossings.rst)
     make offset-split   # level-shifter offset by device group over 30 seeds (doc/offset_split.rst)
     make edges          # level-shifter nodes after each select edge, channel at 100 kHz
 
 `make check` is the test command that CI (`.ci/run`) calls after installing what is missing.
+The records, noise, table and plots are outside CI. `make plots` reads the records, a finished
+`signoff run` of `signoff/kokra.toml` for the seeds, and the GDS for the layout picture, which
+`$PYTHON_EXE` draws with the klayout module.
 
 ## Cells
 
@@ -110,7 +128,7 @@ The two levels above are SPICE in `spice/`. The level shifter is also drawn: `ma
   exchanged between the two sides on every decision, and the feedback pair trades its gates
   and drains, through make-before-break drivers inside the cell (`doc/offset_cancellation.rst`).
 - **bias**: NMOS beta multiplier with a 10 kohm rppd, a start-up injector and four 10 uA sinks.
-- **gain_stage**: the two op-amps with Rf, Rg = 2 Rf and Rf from four 20 kohm rppd units.
+- **gain_stage**: the two op-amps with Rf of one 20 kohm rppd unit and Rg = 2 Rf of two.
 
 ## Layout
 
@@ -143,12 +161,23 @@ src_peak_ua. Every bench runs with a charge tolerance of 1e-15 C (`doc/notes/tim
 | shifter_dc | level shifter transfer in both select states, offset residue, full-steering voltage |
 | shifter_alone | the same transfer on the level shifter alone, for `signoff/level_shifter.toml` |
 | opamp | op-amp open-loop gain, bandwidth and follower step |
+| model, model_fit | the model's fit from the blocks and its agreement with the channel, by `scripts/model.tcl` (`doc/model.rst`) |
 | shifter_headroom, exchange_edges | outside CI, in `benches/crossings.toml` |
+| noise, waveforms | outside CI, in `benches/datasheet.toml` |
 
-Three planted faults (`tests/faults/`) are [[fault]] entries: the bias start-up injector left
+Four planted faults (`tests/faults/`) are [[fault]] entries: the bias start-up injector left
 out, caught by bias_startup at the 1 us ramp; one Rg unit of the gain stage left out, caught by
-mean_error_typical; and the well tie of one input half left off in the layout, caught by LVS in
-`signoff/level_shifter.toml`. The Tcl measurement code has its own tests (`make test`).
+mean_error_typical; one Rf strip of the gain stage 10 um short, which moves the model's fitted
+gain to 1.983 and is caught by gain_stage_gain while every channel row passes it; and the well
+tie of one input half left off in the layout, caught by LVS in `signoff/level_shifter.toml`.
+The Tcl measurement and fitting code has its own tests (`make test`).
+
+## Model
+
+`model/channel.va` is the channel in Verilog-A: a gain of two with its bandwidth, a tanh sign
+with a first-order lag, the swap, and the level shifter as a gain with an offset in each
+exchange state, a soft floor and one pole. The model bench fits it from block runs at each
+corner and compares it with the transistors at full scale and 50 kHz (`doc/model.rst`).
 
 ## CI time
 
