@@ -84,8 +84,11 @@ sigma over seeds 1 to 30. A figure from "transistors" is the channel or a block 
 level, with the level shifter's extracted layout (capacitance only) and the other cells as
 schematics with estimated wire loads. "model fit" is a parameter of the Verilog-A model fitted
 from those blocks at that corner. "extracted, alone" is the level shifter's extracted layout
-by itself. The rows from opamp_gain on are the project's own block targets, and stretch rows
-gate nothing. Where a row names one corner, the others are blank.
+by itself. The rows after model_agreement are the project's own block targets, and stretch
+rows gate nothing. Where a row names one corner, the others are blank. The fitted parameters
+are named as the model bench prints them (fit_vc_mv is the comparator threshold vc in mV, and
+so on, as in ``doc/model.rst``). The table is ``doc/datasheet_figures.rst``, which
+``make datasheet-table`` writes.
 
 .. include:: datasheet_figures.rst
 

@@ -89,15 +89,16 @@ Cases of the second reading
    * - 2
      - An offset twice the budget gives a three-sigma mean error near 2.8 %, while every CI row
        passes and the zero_input row hides it through clipping.
-     - Not built yet. The mismatch target must fail when mean plus or minus three sigma of
-       mean_error_pct leaves ±2 %.
-     - Pending mismatch_mean_error.
+     - The row mean_error_mismatch fails when the mean less or plus three sigma of
+       mean_error_pct over 30 seeds leaves ±2 %, at every corner.
+     - mean_error_mismatch, release run of 2026-12-23: -0.32 to +0.38 % over the three corners.
    * - 3
      - An agreement figure taken as model minus transistors passes the max-only row at any
        negative error.
-     - Not built yet. agreement_pct is defined as the absolute difference, and is tested with the
-       model above and below the transistors.
-     - Pending kokra:spec:model_agreement.
+     - agreement_pct is the absolute difference of the mean outputs in % of the full-scale
+       mean (``fit::agreement``), tested with the model above and below the transistors.
+     - ``tests/fit.test`` (agreement-above, agreement-below); model_agreement, release run of
+       2026-12-23: 0.014 to 0.039 %.
    * - 4
      - With a = b the level-shifter output sits on its floor, the second stage has little gain and
        the loop shows a large, false margin.

@@ -13,6 +13,7 @@ proc datasheet::read_rows {path} {
         error "configuration $path is missing"
     }
     set handle [open $path r]
+    fconfigure $handle -encoding utf-8
     set lines [split [read $handle] \n]
     close $handle
 
@@ -142,7 +143,7 @@ proc datasheet::cell {entries corner condition} {
         lassign $found first second
         set mean [expr {0.5 * ($first + $second)}]
         set spread [expr {0.5 * abs($second - $first)}]
-        return [format "%s ± %s" [number $mean] [number $spread]]
+        return [format "%s \u00b1 %s" [number $mean] [number $spread]]
     }
     if {[llength $found] != 1} {
         error "$corner $condition has [llength $found] values"
@@ -159,7 +160,7 @@ proc datasheet::limit {row} {
     set unit [dict get $row unit]
     if {[dict exists $row min] && [dict exists $row max]} {
         if {[dict get $row min] == -[dict get $row max]} {
-            set text "±[dict get $row max] $unit"
+            set text "\u00b1[dict get $row max] $unit"
         } else {
             set text "[dict get $row min] to [dict get $row max] $unit"
         }

@@ -115,5 +115,6 @@ if {[catch {
 }
 
 set handle [open $out w]
+fconfigure $handle -encoding utf-8
 puts -nonewline $handle $text
 close $handle

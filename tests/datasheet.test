@@ -38,7 +38,7 @@ test cell-value {a plain figure, by corner and condition} -body {
 test cell-sigma {mean and three sigma from the mean less and plus three sigma} -body {
     set values [datasheet::read_values [file join $cases values.csv]]
     datasheet::cell [dict get $values mean_error_mismatch] typical freq=50000.0
-} -result {0.10335 ± 0.39129}
+} -result "0.10335 \u00b1 0.39129"
 
 test cell-sigma-order {the two values in either order give the same cell} -body {
     set forward [datasheet::read_values [file join $cases values.csv]]
@@ -61,7 +61,7 @@ test limit-forms {two-sided, one-sided and stretch limits} -body {
         [datasheet::limit {unit V min 2.55 stretch 1}] \
         [datasheet::limit {unit mV max 40.0 stretch 0}] \
         [datasheet::limit {unit V/V min 1.996 max 2.004 stretch 0}]
-} -result {{±2.0 %} {at least 2.55 V (stretch)} {at most 40.0 mV} {1.996 to 2.004 V/V}}
+} -result [list "\u00b12.0 %" {at least 2.55 V (stretch)} {at most 40.0 mV} {1.996 to 2.004 V/V}]
 
 test condition-words {conditions in units, others as they are} -body {
     list [datasheet::condition "amp=0.04 freq=50000.0 rbody=50 cbody=1e-10"] \
