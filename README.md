@@ -25,8 +25,8 @@ sg13_hv devices, rppd resistors and cap_cmim capacitors.
 ## Results
 
 Every figure below is from the release run of 2026-12-23 (`signoff run --release` on
-`signoff/kokra.toml` and `signoff/level_shifter.toml`, at commit 0b4c9fb with the same circuits,
-benches and model as now), which ended SIGNOFF PASS on both. The level shifter is its extracted
+`signoff/kokra.toml` and `signoff/level_shifter.toml` at commit bff6213), which ended SIGNOFF
+PASS on both, as did the clean-clone CI run of the same commit. The level shifter is its extracted
 layout (capacitance only) in every row. The other cells are schematics with estimated wire
 loads. model_agreement compares the Verilog-A model, fitted at each corner from those blocks,
 with the transistors. The limits are the specification's, except the project rows after
@@ -181,9 +181,8 @@ corner and compares it with the transistors at full scale and 50 kHz (`doc/model
 
 ## CI time
 
-A whole `.ci/run` on a clean clone with an empty HOME on 2026-12-22 took 11 minutes 21 seconds
-of wall time on 8 cores and 82 minutes of CPU, nearly all of it ngspice, and two thirds of that
-in the 112 rectify runs (90 of them the mismatch seeds). The tighter charge tolerance roughly
-doubles the cost of a channel run. On 2 cores we expect about 42 minutes, over the 30-minute aim,
-since the runs are independent and the netlisting, layout and tests take seconds.
-
+A whole `.ci/run` on a clean clone with an empty HOME on 2026-12-23 took 12 minutes 16 seconds
+of wall time on 8 cores and 88 minutes of CPU, nearly all of it ngspice, and most of that
+in the 112 rectify runs (90 of them the mismatch seeds). The model and its fit add about 6
+minutes of CPU with their fault. On 2 cores we expect about 45 minutes, over the 30-minute aim,
+since the runs are independent and the netlisting, layout, model and tests take seconds.
