@@ -2,6 +2,8 @@
 # transistor channel on the rectify stimulus, and prints agreement_pct with the fitted figures.
 # With the argument "fit" it prints the fitted figures alone.
 source [file join [file dirname [info script]] fit.tcl]
+source [file join [file dirname [info script]] ngspice.tcl]
+namespace import ngspice::slurp ngspice::spit
 
 set fit_only [expr {[lindex $argv 0] eq "fit"}]
 if {[llength $argv] > 1 || ([llength $argv] == 1 && !$fit_only)} {
@@ -18,19 +20,6 @@ proc fail {message} {
     exit 1
 }
 
-proc slurp {path} {
-    set handle [open $path r]
-    set text [read $handle]
-    close $handle
-    return $text
-}
-
-proc spit {path text} {
-    set handle [open $path w]
-    puts -nonewline $handle $text
-    close $handle
-}
-
 foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR PDK_ROOT} {
     if {![info exists env($name)] || $env($name) eq ""} {
         fail "$name is not set"
@@ -42,11 +31,7 @@ if {![file readable $osdi]} {
 set run_dir $env(SIGNOFF_DIR)
 
 # SIMULATOR START-UP
-set init "set num_threads=1\nset ng_nomodcheck\n"
-foreach model {psp103 psp103_nqs r3_cmc mosvar} {
-    append init "osdi $env(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/osdi/$model.osdi\n"
-}
-append init "osdi $osdi\n"
+set init [ngspice::startup $env(PDK_ROOT) [list $osdi]]
 
 # DECKS
 # A bench deck with the corner and the cells after its title, its own includes made absolute,

@@ -5,6 +5,8 @@
 # sigma of each offset figure as an RST table.
 source [file join [file dirname [info script]] mismatch_groups.tcl]
 source [file join [file dirname [info script]] samples.tcl]
+source [file join [file dirname [info script]] ngspice.tcl]
+namespace import ngspice::slurp
 
 # DEVICE GROUPS, AS CELL:INSTANCE GLOBS
 set group_table {
@@ -26,13 +28,6 @@ set figures {offset_a_mv offset_b_mv residue_mv cancelled_mv}
 proc fail {message} {
     puts stderr "offset_split: $message"
     exit 1
-}
-
-proc slurp {path} {
-    set handle [open $path r]
-    set text [read $handle]
-    close $handle
-    return $text
 }
 
 lassign $argv action

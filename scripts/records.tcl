@@ -2,7 +2,7 @@
 # Runs the Verilog-A model at each corner's fitted parameters (the model_fit bench's run folder
 # FIT_RUN) over a long record, and writes the reStructuredText table TABLE and one data file a
 # curve under DATA_DIR. Points outside the specification's limits are kept and marked.
-source [file join [file dirname [info script]] fit.tcl]
+source [file join [file dirname [info script]] ngspice.tcl]
 source [file join [file dirname [info script]] linearity.tcl]
 source [file join [file dirname [info script]] records_lib.tcl]
 
@@ -31,11 +31,7 @@ if {![file readable $osdi]} {
 file mkdir $data_dir
 
 # SIMULATOR START-UP
-set init "set num_threads=1\nset ng_nomodcheck\n"
-foreach model {psp103 psp103_nqs r3_cmc mosvar} {
-    append init "osdi $env(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/osdi/$model.osdi\n"
-}
-append init "osdi $osdi\n"
+set init [ngspice::startup $env(PDK_ROOT) [list $osdi]]
 
 # ONE MODEL RUN OVER A LIST OF POINTS
 # Each point is a dict of freq, amp, rbody and cbody. Returns one dict a point with out_mean,
@@ -50,14 +46,10 @@ proc run_points {corner name points} {
     }
     set case_dir [file join $data_dir runs $corner-$name]
     file mkdir $case_dir
-    set handle [open [file join $case_dir .spiceinit] w]
-    puts -nonewline $handle $init
-    close $handle
+    ngspice::spit [file join $case_dir .spiceinit] $init
     set deck [records::deck $points [file join $fit_dir header.spice] \
         [file join $fit_dir kokra_fit.spice] [file join $root benches channel_tb.spice]]
-    set handle [open [file join $case_dir sweep.sp] w]
-    puts -nonewline $handle $deck
-    close $handle
+    ngspice::spit [file join $case_dir sweep.sp] $deck
 
     set here [pwd]
     cd $case_dir

@@ -1,6 +1,8 @@
 # Level-shifter loop phase margin at outputs near 0.1, 1.3 and 2.6 V; prints the lowest as pm_deg.
 source [file join [file dirname [info script]] netlist.tcl]
 source [file join [file dirname [info script]] loop.tcl]
+source [file join [file dirname [info script]] ngspice.tcl]
+namespace import ngspice::slurp ngspice::spit
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 set targets {0.1 1.3 2.6}
@@ -8,19 +10,6 @@ set targets {0.1 1.3 2.6}
 proc fail {message} {
     puts stderr "shifter_loop: $message"
     exit 1
-}
-
-proc slurp {path} {
-    set handle [open $path r]
-    set text [read $handle]
-    close $handle
-    return $text
-}
-
-proc spit {path text} {
-    set handle [open $path w]
-    puts -nonewline $handle $text
-    close $handle
 }
 
 foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR} {
@@ -39,11 +28,7 @@ if {[catch {
 spit [file join $run_dir loopbreak.spice] $broken
 
 # SIMULATOR START-UP
-set init "set num_threads=1\nset ng_nomodcheck\n"
-foreach model {psp103 psp103_nqs r3_cmc mosvar} {
-    append init "osdi $::env(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/osdi/$model.osdi\n"
-}
-spit [file join $run_dir .spiceinit] $init
+spit [file join $run_dir .spiceinit] [ngspice::startup $::env(PDK_ROOT)]
 
 # ONE RUN PER OUTPUT LEVEL
 set template [split [string trimright [slurp [file join $root benches shifter_loop.sp]]] \n]
