@@ -7,7 +7,7 @@ CELLS := opamp comparator swap_mux level_shifter bias
 CONFIG := signoff/kokra.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlist layout model run test check clean offset-split crossings edges noise
+.PHONY: all netlist layout model run test check clean offset-split offset-split-small crossings edges noise pictures
 .PHONY: records records-fit records-linearity records-frequency records-body datasheet-table
 .PHONY: plots plots-gnuplot plots-waveforms plots-layout plots-linearity plots-frequency plots-seeds
 
@@ -26,6 +26,31 @@ netlist:
 	    || { echo "no .subckt $$cell in build/xschem/$$cell.spice"; exit 1; }; \
 	done
 	@echo "netlisted: $(CELLS)"
+
+# SCHEMATIC PICTURES
+# Each leaf schematic and its symbol as a PNG under doc/cells/, outside CI. xschem writes SVG and
+# rsvg-convert turns it into PNG, since ImageMagick's own SVG reader stops on a large sheet.
+# Debian's librsvg2-bin is installed here only when rsvg-convert is missing.
+PICTURE_DIR ?= doc/cells
+pictures:
+	@command -v rsvg-convert > /dev/null || { sudo=""; [ "$$(id -u)" -eq 0 ] || sudo=sudo; \
+	    $$sudo apt-get update -q && $$sudo env DEBIAN_FRONTEND=noninteractive apt-get install -y -q librsvg2-bin; }
+	@mkdir -p $(PICTURE_DIR) build/pictures build/xhome/.xschem
+	@for cell in $(CELLS); do \
+	    for view in sch sym; do \
+	        svg=build/pictures/$$cell.$$view.svg; scale=0.55; [ $$view = sym ] && scale=1.5; \
+	        rm -f $$svg; \
+	        HOME=$(CURDIR)/build/xhome PICTURE_SVG=$(CURDIR)/$$svg PICTURE_SCALE=$$scale \
+	            xschem -q -x --rcfile $(XSCHEMRC) --tcl 'set dark_colorscheme 0; set undo_type memory' \
+	            --command "source $(CURDIR)/scripts/sheet_picture.tcl" cells/$$cell.$$view \
+	            > build/pictures/$$cell.$$view.log 2>&1 && test -s $$svg \
+	        || { echo "xschem drew no picture of cells/$$cell.$$view (build/pictures/$$cell.$$view.log)"; exit 1; }; \
+	    done; \
+	    rsvg-convert -b white build/pictures/$$cell.sch.svg -o $(PICTURE_DIR)/$$cell.png \
+	    && rsvg-convert -b white build/pictures/$$cell.sym.svg -o $(PICTURE_DIR)/$${cell}_symbol.png \
+	    || { echo "rsvg-convert failed on $$cell"; exit 1; }; \
+	    echo "drawn: $(PICTURE_DIR)/$$cell.png, $(PICTURE_DIR)/$${cell}_symbol.png"; \
+	done
 
 # LEVEL-SHIFTER LAYOUT
 # Always redrawn, so that a patched script in a copy of the tree is drawn again.
@@ -46,8 +71,11 @@ model:
 	@echo "compiled: model/channel.va"
 
 # CHANNEL AT TYPICAL
+# One run at full scale and 50 kHz on the extracted level shifter with one measured period, so
+# that it prints the mean error and the output range in about half a minute. The rows of
+# signoff/kokra.toml run the same deck over two periods (make check).
 run: netlist layout
-	signoff sim $(CONFIG) rectify --corner typical
+	signoff sim benches/main.toml channel --corner typical --at periods=1 --out build/run
 
 # TESTS AND SIGN-OFF
 test:
@@ -69,6 +97,18 @@ offset-split: netlist
 	        -D netlists=groups/$$group --out build/split/$$group > build/split.$$group.log 2>&1 || true; \
 	done
 	tclsh scripts/offset_split.tcl table build/split $(SPLIT_GROUPS) | tee build/offset_split.rst
+
+# The same split on the channel at 40 mV peak, where the small-signal mismatch rows run.
+SMALL_GROUPS ?= comparator front shifter inputs ncascodes sinks tails loads all
+offset-split-small: netlist
+	tclsh scripts/offset_split.tcl netlists build/xschem build/groups $(SMALL_GROUPS)
+	@for group in $(SMALL_GROUPS); do \
+	    echo "offset split at 40 mV: $$group"; \
+	    signoff sim $(CONFIG) rectify --schematic --corner typical --samples 30 -j $(JOBS) \
+	        --at amp=0.04 --at freq=50e3 --at rbody=50 --at cbody=1e-9 \
+	        -D netlists=groups/$$group --out build/split_small/$$group > build/split_small.$$group.log 2>&1 || true; \
+	done
+	tclsh scripts/offset_split.tcl table-rectify build/split_small $(SMALL_GROUPS) | tee build/offset_split_small.rst
 
 # CROSSINGS
 # Each block's bench and the channel at the crossings of the specified ranges, once, outside

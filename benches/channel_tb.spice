@@ -1,5 +1,5 @@
 * Testbench around the channel, shared by rectify, linearity and zero_input.
-* Expects .param vdd, freq, amp and tsig (the time the source starts).
+* Expects .param vdd, freq, amp and tready (the time by which the supply and bias are up).
 
 * BODY MODEL
 .param rbody=820 cbody=1n rcm=1meg
@@ -8,8 +8,9 @@
 .param src_peak={amp*sqrt(ybody_re*ybody_re + ybody_im*ybody_im)}
 
 * The drive current is computed from the real impedance of the body and its bias network, so
-* the sensed peak is amp.
-isrc ce_p ce_n dc 0 sin(0 {src_peak} {freq} {tsig})
+* the sensed peak is amp. It runs from the start: a comparator that waits balanced at zero input
+* for a delayed source can stop the run where the source begins (doc/notes/source_start.rst).
+isrc ce_p ce_n dc 0 sin(0 {src_peak} {freq})
 rce_p ce_p body_p 1k
 rce_n ce_n body_n 1k
 rbody body_p body_n {rbody}

@@ -2,10 +2,10 @@ exchange edges: level-shifter nodes in the 100 ns after each select edge, channe
 * Run once outside CI (make crossings). One period after settling holds two select edges.
 
 .param freq=100e3 amp=0.5
-.param tsig=4u
-.param tstart={tsig + 1/freq} tstop={tsig + 2/freq}
+.param tready=4u
+.param tstart={tready + 1/freq} tstop={tready + 2/freq}
 .csparam vsup={vdd}
-.csparam tfrom={tsig + 1/freq}
+.csparam tfrom={tready + 1/freq}
 
 .include spice/gain_stage.spice
 .include spice/channel.spice

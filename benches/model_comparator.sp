@@ -1,9 +1,10 @@
 model fit: comparator threshold, width and delay, loaded by the swap mux and the level shifter
-* Run by scripts/model.tcl, which adds the corner and the cells. A DC sweep finds the threshold
-* within 0.1 mV. A ramp of 10 uV/us through it, slow against the comparator's delay, then gives
-* the transfer about it, since a fine DC sweep there does not converge. Each step comes from
-* 100 mV on one side of the threshold and ends 10 mV beyond it on the other.
-.param vcm=1.0 predrive=100m tedge=1n vth=0 ramp=0 steps=0
+* Run by scripts/model.tcl, which adds the corner and the cells. A triangle of 20 mV each way
+* finds the threshold as half the sum of its two trip points, since a DC sweep stops at the
+* transition of the preamplified comparator. A ramp of 10 uV/us through the threshold, slow against
+* the comparator's delay, then gives the transfer about it. Each step comes from 100 mV on one
+* side of the threshold and ends 10 mV beyond it on the other.
+.param vcm=1.0 predrive=100m tedge=1n vth=0 search=0 ramp=0 steps=0
 .param trise=50n tfall=250n tstop=350n
 .csparam vsup={vdd}
 .csparam tstop={tstop}
@@ -15,8 +16,9 @@ vdd vdd 0 {vdd}
 xbias vdd 0 nc_gainp nc_gainn ib_comparator ib_shifter bias
 
 * DIFFERENTIAL INPUT ABOUT THE THRESHOLD
-* The ramp and the steps are zero (ramp = 0, steps = 0) for the DC sweep.
-vd d dramp dc 0
+* One of search, ramp and steps is 1 in each run, the others 0.
+vd d dsearch dc 0
+vsearch dsearch dramp pwl(0 {-search*20m} 0.5u {-search*20m} 2.5u {search*20m} 4.5u {-search*20m})
 vramp dramp dstep pwl(0 {ramp*(vth-predrive)} 1u {ramp*(vth-0.2m)} 41u {ramp*(vth+0.2m)}
 + 42u {ramp*(vth+predrive)})
 vstep dstep 0 pwl(0 {steps*(vth-predrive)}
@@ -46,9 +48,16 @@ option numdgt=9
 
 * THRESHOLD
 * The select pair is read as one signal from -1 to +1, as the model's sign.
-dc vd -0.02 0.02 1e-4
+alterparam search = 1
+reset
+tran 1n 4.5u 0 5n
 let sign = (v(sel) - v(selb))/vsup
-meas dc threshold when sign=0
+meas tran t_up when sign=0 rise=1
+meas tran t_down when sign=0 fall=1
+meas tran trip_up find v(d) at=$&t_up
+meas tran trip_down find v(d) at=$&t_down
+let threshold = 0.5*(trip_up + trip_down)
+alterparam search = 0
 alterparam vth = $&threshold
 
 * TRANSFER ABOUT THE THRESHOLD

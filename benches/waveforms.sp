@@ -2,8 +2,8 @@ waveforms: channel output and RC filter node at full scale and 50 kHz, two perio
 * The rectify stimulus. One period settles, the next two go to waveforms.dat for `make plots`.
 
 .param freq=50e3 amp=0.5
-.param tsig=4u
-.param tstart={tsig + 1/freq} tstop={tsig + 3/freq}
+.param tready=4u
+.param tstart={tready + 1/freq} tstop={tready + 3/freq}
 
 .include spice/gain_stage.spice
 .include spice/channel.spice

@@ -8,7 +8,8 @@ whose mean is four times the mean sensed magnitude. The chip's RC low-pass behin
 that output for a converter.
 
 A gain stage doubles the sensed difference with a common-mode gain of one. A comparator on the
-gain stage's inputs finds the sign, a mux passes the larger output to ``a`` and the smaller to
+gain stage's inputs, a two-stage open-loop comparator behind a two-stage preamplifier, finds the
+sign, a mux passes the larger output to ``a`` and the smaller to
 ``b``, and a differential difference amplifier (DDA) turns 2(a - b) into an output referred to
 vss. On every comparator decision the DDA also exchanges its matched current sources and its
 feedback pair between its two sides, so that most of its offset cancels in the mean output of an

@@ -215,3 +215,119 @@ reported these cases.
      - None needed: the sinks keep 0.063 V beyond saturation there, more than at 0 C.
      - shifter_headroom at ss, 3.0 V, 70 C with fast passives (A2), and every block's bench and
        rectify at that crossing (``doc/crossings.rst``).
+
+Findings on the released channel
+--------------------------------
+
+A design review of the released channel ran it where the specification's body range takes it and
+read the sheets as a designer would (findings M3, E1, E2, E3 and S1 of the plan's review). The
+figures below are from ``signoff run signoff/kokra.toml`` on a clean clone (extracted level
+shifter, the other cells schematics with wire loads) unless a row names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 12 26 30
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - M3
+     - A row on the comparator's offset alone would not close the 40 mV row: the swap offset,
+       read as inp - inn at each sel edge, spanned -14 to +8 mV over 30 seeds (sigma near
+       5 mV), and the comparator's own offset measured 6.45 mV sigma (comparator_offset,
+       typical, released comparator).
+     - Blocks body_range_mismatch.
+     - A two-stage preamplifier ahead of the comparator (``cells/comparator.sch``) and, for the
+       level shifter's share, input devices of 800 um by 4 um and NMOS cascodes of 80 um by
+       8 um (``doc/offset_split.rst``).
+     - Row comparator_offset, ±2.1 mV at three sigma over 30 seeds at every corner: -1.18/+1.10 mV typical, -1.10/+1.05 mV slow, -1.33/+1.20 mV fast. The swap offset in the channel at 40 mV spans -0.69 to +0.71 mV over the 30 seeds at typical (sigma 0.36 mV), -0.61 to +0.71 mV at slow and -0.82 to +0.72 mV at fast.
+       rectify prints swap_rise_mv, swap_fall_mv and swap_offset_mv at the sel edges of the
+       measured periods.
+   * - E1
+     - At 25 mV and 20 kHz selb crossed mid-rail 2.4 ns after sel, so the tails lost their path
+       for 1.4 ns, the sinks and loads for about 1.1 ns, and all four feedback gate switches
+       conducted together.
+     - Glitch at every slow crossing, fb tied to vss.
+     - Interlocked drivers: each state's NAND also takes the other state's sense inverter, so a
+       state turns off only once the other conducts, whatever the skew. Balanced comparator
+       output inverters (``doc/notes/exchange_skew.rst``).
+     - Row exchange_path (channel at 25 mV, 20 kHz, every corner, 20 % of a drain's room at
+       most): 4.9 % typical, 4.9 % slow, 5.3 % fast; the released drivers gave 100 % (fold loads) at typical. Row
+       exchange_skew (4 ns of skew both ways): 5.8, 6.3 and 5.4 %. Fault exchange_interlock_own is caught
+       by exchange_skew.
+   * - E2
+     - At 40 mV peak (50 ohm, 1 nF, 800 uA) over 30 seeds the mean error reached -3.87/+2.51 %
+       (typical), -4.07/+2.52 % (slow) and -3.66/+2.84 % (fast) against ±2 %.
+     - Misses the specification's accuracy inside its own body range.
+     - As M3.
+     - Row body_range_mismatch (binding, ±2 %): -0.58/+1.27 % typical, -0.62/+1.28 % slow, -0.32/+1.49 % fast. Stretch ±1 %: missed at every corner by the same figures, printed and gating nothing.
+   * - E3
+     - The edge bench judged overlap at vdd/2, only at 0.5 V and 100 kHz, and never looked at
+       the feedback gate switches. The comparator bench measured skew on a 10 mV step.
+     - The checks could not see E1.
+     - The exchange is judged by where each exchanged drain goes, in the channel at the slowest
+       crossing and on the cell alone with a skew beyond it.
+     - Rows exchange_path and exchange_skew, as E1.
+   * - S1
+     - None of the five leaf schematics had a wire; each was a grid of devices with a label on
+       every terminal, and no cell had a symbol.
+     - Sheets could not be read or placed.
+     - Every leaf sheet redrawn with its signal flow, wires and size reasons, and a symbol per
+       cell with its pins in the ``.subckt`` order. The sorted device lines of opamp, swap_mux
+       and bias are identical before and after; comparator and level_shifter changed only as
+       M3 and E1 say.
+     - None in CI. ``make pictures`` draws ``doc/cells/``, shown in the README.
+
+Review of the small-signal changes
+----------------------------------
+
+The changes above were read once more, with the specification and the plan only. The reviewer
+reported five cases.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 12 26 30
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+   * - C1
+     - At zero input a seed whose offset lies within the comparator's linear range could leave
+       sel and selb near mid-supply, with every mux gate half on.
+     - Would void zero_input.
+     - None needed: the inverters after the decision stage add enough gain that the select lines
+       stay at the rails even at nominal, where the second stage rests at 1.07 V.
+     - zero_input prints select_rail_mv, the furthest either line comes from its rail over the
+       window: 6e-5 mV at most over the 30 seeds at typical.
+   * - C2
+     - The new rows add about 35 CPU-minutes, past the 30-minute aim of CI.
+     - The CI aim.
+     - Measured instead of estimated. comparator_offset keeps the mux and the whole level
+       shifter as its load, since that is the comparator's next stage.
+     - The CI time of the clean-clone run in the README.
+   * - C3
+     - In power-down the start-up's pull-up and follower would feed nfold once the sinks stop.
+     - The power-down current budget of the next stage.
+     - Left for the power-down mode: the sense node must be tied low and the pull-up cut when pd
+       is high.
+     - The power-down bench, when it is built.
+   * - C4
+     - With the preamplifier the comparator has four gain stages, not the two-stage comparator
+       that the specification names.
+     - A departure from the specification's list of parts.
+     - The two-stage open-loop comparator without hysteresis is kept as the decision stage, and
+       the preamplifier is stated as such here, in the README and in the datasheet. Enlarging
+       the two stages alone for 0.7 mV would need about fifty times their area, and the first
+       stage's output, charged by a few uA at 10 mV overdrive, would then take hundreds of ns.
+     - Row comparator_delay: 25.4 ns typical, 26.7 ns slow, 24.3 ns fast against 50 ns.
+   * - C5
+     - The layout had to follow the changed schematic, and the new figures were from the
+       schematic.
+     - Would block LVS and every extracted row.
+     - ``layout/level_shifter.tcl`` redrawn for the new devices and drivers.
+     - ``signoff/level_shifter.toml`` (DRC, LVS, its row and its fault) and every row of
+       ``signoff/kokra.toml`` on the extracted cell.

@@ -47,7 +47,8 @@ header and netlist, with the level shifter's extracted layout:
      - -3 dB frequency of out / (a - b)
    * - vc, wc
      - ``benches/model_comparator.sp``: comparator with the mux and level shifter as its load
-     - zero crossing and half the span from tanh(-1) to tanh(1) of a 10 uV/us ramp
+     - zero crossing and half the span from tanh(-1) to tanh(1) of a 10 uV/us ramp through the
+       threshold, which a triangle of 20 mV each way finds first
    * - tc
      - same, steps from 100 mV beyond the threshold to 10 mV past it
      - mean delay of both edges over ln 2

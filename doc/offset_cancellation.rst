@@ -38,30 +38,51 @@ switches into the low source node (near 0.8 V beside the gate at vss), which cou
 saturation.
 
 Not exchanged: the input devices of the signal pair and the fold cascodes. They set the residue,
-so all four input devices are 800 um by 2 um (1600 um2 each), since the two pairs' Gm must track
-for the gain of two, and the NMOS cascodes are 40 um by 4 um.
+so all four input devices are 800 um by 4 um (3200 um2 each), since the two pairs' Gm must track
+for the gain of two, and the NMOS cascodes are 80 um by 8 um. At 40 mV peak these two groups set
+the spread of the mean error (``doc/offset_split.rst``).
 
 Exchange drivers
 ----------------
 
 Every current source must always have a path, so the current-carrying switches make before they
-break. Inside the level shifter, the PMOS gate line of state A (gap, low while A conducts) is
-the AND of selb and a copy of selb delayed by two inverters with 2 um gates, and the line of
-state B (gbp) is the AND of sel and its delayed copy. When sel falls, gbp falls at once and B
-conducts, while gap rises only once the delayed selb has risen, so A opens a few ns later. The
-NMOS lines (gan, gbn) are the inverses of the PMOS lines, so both are high in the same overlap.
-Each state is held on by the other line's delayed copy, so the overlap holds as long as the skew
-between sel and selb (0.43 ns in the comparator bench) is shorter than the delay. In the channel
-at 100 kHz and typical the two states overlap for 0.6 to 0.8 ns (``make edges``, schematic).
+break, and the overlap must come from the order of the lines inside the cell rather than from a
+delay that a skew between sel and selb could exceed. Each state has a NAND, an inverter and a
+sense inverter:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 40 40
+
+   * - Line
+     - State A (sel high)
+     - State B (sel low)
+   * - NMOS switch line
+     - gan = NAND(selb, bon)
+     - gbn = NAND(sel, aon)
+   * - PMOS switch line
+     - gap = NOT gan
+     - gbp = NOT gbn
+   * - sense of the PMOS line
+     - aon = NOT gap
+     - bon = NOT gbp
+
+The sense inverters have a 1 um PMOS against a 4 um NMOS, so they trip near 0.8 V. When sel
+falls, gbn rises at once and B conducts. A turns off only once selb is high and gbp has fallen
+through B's sense inverter, so the NMOS lines overlap by a NAND and two inverter delays and the
+PMOS lines by one more. With both select lines low (one edge early) both states conduct, and
+with both high the pair keeps the state it had. With sel and selb complementary the DC solution
+is unique, so the operating point converges on every seed.
 
 The gate switches of the feedback pair use the other state's PMOS line as an active-high
-signal: fb reaches M3 through a switch driven by gbp, which is high only in state A. Both gate
-lines are low in the overlap, so both gate switches open for those few ns and the gates hold
-their charge instead of shorting fb to vss.
+signal: fb reaches M3 through a switch driven by gbp, which is high only in state A. A PMOS line
+rises only after the other one has fallen, so the gate switches never conduct together and the
+gates hold their charge through the overlap instead of shorting fb to vss.
 
-A first version used a cross-coupled NOR pair. Its operating point failed (gmin and source
-stepping) on a third of the mismatch seeds, so it was replaced by the delay-based driver, which
-has no loop.
+The first version was a cross-coupled NOR pair without the select inputs in each gate, whose
+operating point failed on a third of the mismatch seeds. The second took each state's line as the
+AND of a select line and its delayed copy, and lost the overlap wherever the comparator's
+outputs were skewed by more than its 1.6 ns delay (``doc/notes/exchange_skew.rst``).
 
 Comparator input
 ----------------

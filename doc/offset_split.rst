@@ -98,3 +98,49 @@ The nominal offset is 0.09 mV. The exchange leaves the input devices of the sign
 feedback pair's are exchanged with it) and the NMOS cascodes, 0.35 mV sigma in all, against the
 budget of 0.6 mV. The row shifter_residue holds mean plus and minus three sigma within 1.8 mV at
 every corner.
+
+At 40 mV peak
+-------------
+
+At 40 mV peak (50 ohm and 1 nF with the source at 800 uA, 50 kHz) the mean error is split the
+same way, from rectify on the channel over seeds 1 to 30 at typical, schematic
+(``make offset-split-small``). The group front holds the op-amps, the mux and the bias block;
+comparator and shifter hold those cells whole. The run below was made with the preamplified
+comparator and the level shifter's input devices still at 800 um by 2 um and its NMOS cascodes at
+40 um by 4 um, in %.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Group
+     - Mean error
+     - Mean less and plus three sigma
+   * - comparator
+     - 0.29 ± 0.02
+     - 0.23 to 0.36
+   * - front
+     - 0.30 ± 0.03
+     - 0.21 to 0.38
+   * - level shifter
+     - 0.34 ± 0.47
+     - -1.08 to 1.75
+   * - its input devices
+     - 0.28 ± 0.39
+     - -0.90 to 1.47
+   * - its NMOS cascodes
+     - 0.36 ± 0.25
+     - -0.38 to 1.10
+   * - its fold sinks
+     - 0.30 ± 0.02
+     - 0.23 to 0.36
+   * - every group on
+     - 0.23 ± 0.57
+     - -1.46 to 1.93
+
+The comparator no longer counts, and the level shifter's share comes from the parts that the
+exchange leaves alone: the input devices of the signal pair and the NMOS cascodes. Their areas
+were therefore doubled and quadrupled (800 um by 4 um and 80 um by 8 um). On the extracted level
+shifter the row body_range_mismatch then holds -0.58/+1.27 % at typical, -0.62/+1.28 % at slow
+and -0.32/+1.49 % at fast against ±2 %. The stretch of ±1 % is missed at every corner. Its
+spread would have to fall by a third at typical and slow, about twice the present area of both
+groups, and at fast the mean alone is 0.59 %, which a smaller spread does not remove.

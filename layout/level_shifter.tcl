@@ -185,7 +185,7 @@ proc pairs_floorplan {} {
     # risers in the left band, in the gaps between input halves and at the right edge
     array set pairs_riser {
         foldx 1.0 foldy 2.6 gap 4.2 gbp 5.8 s1 7.4 s2 9.0 t1 10.6 t2 12.2
-        a 39.8 b 41.6 e3 68.8 e4 70.6 g3 97.6 g4 99.4 fb 113.5
+        a 51.04 b 52.84 e3 91.28 e4 93.08 g3 131.32 g4 133.12 fb 113.5
         s3 262.5 s4 264.0
     }
 
@@ -213,17 +213,22 @@ proc pairs_quad_track {net} {
     return $offset($net)
 }
 
-# One half of an input device: eight fingers between two dummy fingers,
-# in its own well tied to the source. Returns the x of its gate stub.
+# One half of an input device: eight fingers in its own well tied to the
+# source. Returns the x of its gate stub. The half has no dummy fingers:
+# with 4 um gates two more would put the middle of the well 22 um from the
+# ring, over the 20 um of LU.a. Every half has the same edges, so the edge
+# effects are common to all four devices.
 proc pairs_half {name x y source drain gate side} {
     global pairs_channel
     set width 50.0
-    set length 2.0
-    pairs_place sg13_hv_pmos $name $x $y w $width l $length nf 10 guard 1 conn_gates 0
+    set length 4.0
+    set fingers 8
+    set right [expr {$x + $fingers * ($length + 0.38) + 1.02}]
+    pairs_place sg13_hv_pmos $name $x $y w $width l $length nf $fingers guard 1 conn_gates 0
 
     # source and drain columns
-    for {set k 0} {$k <= 10} {incr k} {
-        if {$k % 2 == 0 && $k > 0 && $k < 10} {
+    for {set k 0} {$k <= $fingers} {incr k} {
+        if {$k % 2} {
             set net $drain
         } else {
             set net $source
@@ -233,26 +238,24 @@ proc pairs_half {name x y source drain gate side} {
 
     # well tie
     pairs_rect m1 $x [expr {$y + 2.8}] [pairs_column $x $length 0] [expr {$y + 3.2}]
-    pairs_rect m1 [pairs_column $x $length 10] [expr {$y + 2.8}] [expr {$x + 24.82}] [expr {$y + 3.2}]
+    pairs_rect m1 [pairs_column $x $length $fingers] [expr {$y + 2.8}] $right [expr {$y + 3.2}]
 
     # gates
-    pairs_gate_bridge $x $y $width $length 1 8 $side
-    pairs_dummy_gate $x $y $width $length 0 0 $side
-    pairs_dummy_gate $x $y $width $length 9 10 $side
+    pairs_gate_bridge $x $y $width $length 0 [expr {$fingers - 1}] $side
 
-    # the upper row leaves from gate 4 and the lower row from gate 5, so
+    # the upper row leaves from gate 3 and the lower row from gate 4, so
     # that stubs of halves stacked in one column do not meet
     if {$side eq "bottom"} {
-        set stub_gate 4
+        set stub_gate 3
     } else {
-        set stub_gate 5
+        set stub_gate 4
     }
     return [pairs_gate_stub $x $y $width $length $stub_gate $side $pairs_channel($gate) 0.6]
 }
 
 proc pairs_input_quads {} {
     global pairs_row pairs_riser pairs_channel
-    set halves {14.0 42.82 71.64 100.46}
+    set halves {14.0 54.06 94.12 134.18}
     set bottom $pairs_row(bottom)
     set top $pairs_row(top)
 
@@ -453,7 +456,8 @@ proc pairs_nmos_switches {} {
     # drain switches, two fingers each
     set width 10.0
     array set track {foldx 2.0 foldy 4.0 e3 6.5 e4 8.5}
-    set x 48.0
+    set first 62.0
+    set x $first
     foreach {name drain source gate} {
         xsd3a foldy e3 gan
         xsd3b foldx e3 gbn
@@ -472,7 +476,7 @@ proc pairs_nmos_switches {} {
         } else {
             pairs_gate_stub $x $y $width $length 0 bottom $pairs_channel($gate) 0.28
         }
-        if {$x > 48.0} {
+        if {$x > $first} {
             pairs_ring_bridge [expr {$x - 0.7}] $x [expr {$y + 5.6}]
         }
         set right [expr {$x + 2.78}]
@@ -585,7 +589,7 @@ proc ls_draw_pairs {} {
     load ls_pairs
     pairs_floorplan
     pairs_input_quads
-    pairs_resistors 127.5 27.0
+    pairs_resistors 172.5 27.0
     pairs_tails
     pairs_source_switches
     pairs_nmos_switches
@@ -714,6 +718,8 @@ proc fold_ring {name} {
 # The rail keeps 0.37 um off the rings, because a wide Metal1 that merged with
 # a ring would need 0.22 um (M1.e) to the gate pads inside it. Below returns
 # the rail's lower edge, above ties the ring tops to an existing rail at y.
+# A rail below reaches the substrate spines at 21 um from the centre, or the
+# outer rings where they stand further out.
 proc fold_ring_rail {names where {y 0}} {
     global fold_plan
     set centre $fold_plan(centre)
@@ -722,7 +728,9 @@ proc fold_ring_rail {names where {y 0}} {
         if {$where eq "below"} {
             set top [expr {$y1 - 0.45}]
             set bottom [expr {$top - 0.8}]
-            fold_paint metal1 [expr {$centre - 21.3}] $bottom [expr {$centre + 21.3}] $top
+            set left [expr {min($centre - 21.3, $x1 - 0.3)}]
+            set right [expr {max($centre + 21.3, $x2 + 0.3)}]
+            fold_paint metal1 $left $bottom $right $top
             set from [expr {$top - 0.1}]
             set to [expr {$y1 + 0.08}]
         } else {
@@ -847,6 +855,7 @@ proc fold_draw_sinks {} {
     set fold_plan(kx_lane) [expr {[fold_unit_x 8] - $strip}]
     set fold_plan(ky_lane) [expr {[fold_unit_x 14] - $strip}]
     set fold_plan(pcas_lane) [expr {[fold_unit_x 10] - $strip}]
+    set fold_plan(pcas_riser) [expr {$fold_plan(centre) - 24.0}]
     set fold_plan(nref_lane) [expr {[fold_unit_x 12] - $strip}]
     set fold_plan(nfold_lane) [expr {[fold_unit_x 12] + $fold_plan(unit_pitch) / 2.0}]
 
@@ -935,25 +944,36 @@ proc fold_draw_ncascodes {} {
     set centre $fold_plan(centre)
     set y $fold_plan(cascode_y)
     set strip [fold_strip 4 1 1]
-    foreach name {MB6 MCX MCY MB7} offset {-15.19 -7.19 7.19 15.19} {
+    set outer [fold_strip 8 2 2]
+    set gate [fold_strip 8 2 1.5]
+    foreach name {MB6 MB7} offset {-35.0 35.0} {
         set x($name) [expr {$centre + $offset}]
         fold_device $name sg13_hv_nmos {w 40 l 4 nf 1 guard 1} $x($name) $y
+    }
+    foreach name {MCX MCY} offset {-13.38 13.38} {
+        set x($name) [expr {$centre + $offset}]
+        fold_device $name sg13_hv_nmos {w 40 l 8 nf 2 guard 1} $x($name) $y
     }
 
     # Both pad rows stay, since a one-sided device breaks pSD.j1 at its open
     # gate end. The strips are reached from Metal3 at low, just above the pads.
     set low [expr {$y - 18.0}]
 
-    # cascode sources down to the fold tracks
+    # Cascode sources on the outer strips, joined at low and down to the fold
+    # tracks from the right one. The left strip of MCY stands over the foldx
+    # track, so neither cascode drops from there.
     foreach name {MCX MCY} track {foldx_track foldy_track} {
-        set source [expr {$x($name) + $strip}]
+        set left [expr {$x($name) - $outer}]
+        set source [expr {$x($name) + $outer}]
         fold_paint metal3 [expr {$source - 0.2}] [expr {$fold_plan($track) - 0.2}] \
             [expr {$source + 0.2}] [expr {$low + 0.2}]
+        fold_track $low $left $source
+        fold_cut via2 $left $low
         fold_cut via2 $source $low
     }
 
-    # nref to the source of MB7
-    set nref [expr {$fold_plan(switch_y) + 8.0}]
+    # nref to the source of MB7, below the foldy track
+    set nref [expr {$fold_plan(switch_y) - 0.5}]
     set source [expr {$x(MB7) + $strip}]
     fold_lane $fold_plan(nref_lane) [expr {$fold_plan(unit_y) + 55.0}] $nref
     fold_track $nref $fold_plan(nref_lane) $source
@@ -961,8 +981,9 @@ proc fold_draw_ncascodes {} {
     fold_cut via2 $fold_plan(nref_lane) $nref
     fold_cut via2 $source $low
 
-    # nfold up beside MB7 and across to its drain
+    # nfold up beside MCY and across to the drain of MB7
     set nfold [expr {$y - 10.0}]
+    set fold_plan(nfold_level) $nfold
     set drain [expr {$x(MB7) - $strip}]
     fold_lane $fold_plan(nfold_lane) 4.0 $nfold
     fold_track $nfold $drain $fold_plan(nfold_lane)
@@ -982,27 +1003,31 @@ proc fold_draw_ncascodes {} {
 
     # ncas over the rings, with the diode MB6
     set ncas [expr {$y + 22.0}]
-    foreach name {MB6 MCX MCY MB7} {
-        fold_paint metal2 [expr {$x($name) - 0.3}] [expr {$y + 20.2}] [expr {$x($name) + 0.3}] [expr {$ncas + 0.2}]
-        fold_cut via2 $x($name) $ncas
+    set pads [list $x(MB6) $x(MB7)]
+    foreach name {MCX MCY} {
+        lappend pads [expr {$x($name) - $gate}] [expr {$x($name) + $gate}]
     }
-    fold_track $ncas [expr {$centre - 22.0}] $x(MB7)
+    foreach pad $pads {
+        fold_paint metal2 [expr {$pad - 0.3}] [expr {$y + 20.2}] [expr {$pad + 0.3}] [expr {$ncas + 0.2}]
+        fold_cut via2 $pad $ncas
+    }
     set diode [expr {$x(MB6) - $strip}]
+    fold_track $ncas $diode $x(MB7)
     fold_paint metal3 [expr {$diode - 0.2}] [expr {$y + 14.8}] [expr {$diode + 0.2}] [expr {$ncas + 0.2}]
     fold_cut via2 $diode [expr {$y + 15.0}]
     fold_cut via2 [expr {$centre - 22.0}] $ncas
     fold_lane [expr {$centre - 22.0}] $ncas $fold_plan(lane_top)
 
-    # drains across to the o1 and py columns
+    # drains across to the o1 and py columns; py reaches its lane above the row
     set level [expr {$y + 5.0}]
     set fold_plan(o1_column) [expr {$centre - 3.19}]
     set fold_plan(py_column) [expr {$centre + 1.81}]
     set fold_plan(py_lane) [expr {$centre + 11.2}]
     set fold_plan(drain_level) $level
     fold_track $level [expr {$centre - 30.0}] $fold_plan(o1_column)
-    fold_track $level $fold_plan(py_column) $fold_plan(py_lane)
-    foreach column [list [expr {$x(MCX) - $strip}] [expr {$centre - 30.0}] $fold_plan(o1_column) \
-                        [expr {$x(MCY) - $strip}] $fold_plan(py_column) $fold_plan(py_lane)] {
+    fold_track $level $fold_plan(py_column) $x(MCY)
+    foreach column [list $x(MCX) [expr {$centre - 30.0}] $fold_plan(o1_column) \
+                        $x(MCY) $fold_plan(py_column)] {
         fold_cut via2 $column $level
     }
     fold_lane [expr {$centre - 30.0}] $level $fold_plan(lane_top)
@@ -1040,6 +1065,81 @@ proc fold_draw_resistor {} {
     }
 }
 
+# START-UP
+
+# The start-up devices stand east of the cascodes. The nfold track steps down west of
+# them and reaches the gates of MSU1 and the source of MSU3 from below, so that su, vdd
+# and the gate of MSU2 leave upwards without crossing it.
+proc fold_draw_startup {} {
+    global fold_plan
+    # MSU2 stands with its source strip over the drain of MSU3, on one vdd column
+    set x(MSU3) 215.0
+    set x(MSU1) 221.0
+    set x(MSU2) 224.5
+    fold_device MSU3 sg13_hv_nmos {w 2 l 1 nf 1 guard 1} $x(MSU3) 138.0
+    fold_device MSU1 sg13_hv_nmos {w 10 l 1 nf 2 guard 1 conn_gates 1 viasrc 90 viadrn 90} \
+        $x(MSU1) 135.0
+    fold_device MSU2 sg13_hv_pmos {w 0.5 l 20 nf 1 guard 1} $x(MSU2) 150.0
+    foreach name {MSU1 MSU2 MSU3} {
+        set ring($name) [fold_ring $name]
+    }
+    set strip [fold_strip 1 1 1]
+    set outer [fold_strip 1 2 2]
+    set vdd_column [expr {$x(MSU3) - $strip}]
+    set su_drain [expr {$x(MSU2) + [fold_strip 20 1 1]}]
+    set west [expr {$x(MSU3) - 5.0}]
+    set low 127.0
+    set su_level 143.0
+
+    # nfold to the gates of MSU1 and the source of MSU3
+    fold_track $fold_plan(nfold_level) $fold_plan(nfold_lane) $west
+    fold_cut via2 $west $fold_plan(nfold_level)
+    fold_lane $west $low $fold_plan(nfold_level)
+    fold_cut via2 $west $low
+    fold_track $low $west $x(MSU1)
+    set bar [expr {[lindex $ring(MSU1) 1] + 0.39}]
+    fold_paint metal2 [expr {$x(MSU1) - 0.3}] [expr {$low - 0.2}] [expr {$x(MSU1) + 0.3}] $bar
+    fold_cut via2 $x(MSU1) $low
+    set source [expr {$x(MSU3) + $strip}]
+    fold_paint metal3 [expr {$source - 0.2}] [expr {$low - 0.2}] [expr {$source + 0.2}] 138.2
+    fold_cut via2 $source 138.0
+
+    # vdd from the strip to the drain of MSU3, the source of MSU2 and its ring
+    fold_paint metal3 [expr {$vdd_column - 0.2}] 137.8 [expr {$vdd_column + 0.2}] \
+        [expr {$fold_plan(vdd_bottom) + 0.5}]
+    fold_cut via2 $vdd_column 138.0
+    fold_cut via2 $vdd_column 150.0
+    fold_paint metal1 [expr {[lindex $ring(MSU2) 0] - 0.08}] 149.85 $vdd_column 150.15
+
+    # The strips of the 0.5 um finger are under the Metal2 area rule, so each grows outwards.
+    fold_paint metal2 [expr {$vdd_column - 0.41}] 149.78 [expr {$vdd_column + 0.1}] 150.22
+    fold_paint metal2 [expr {$su_drain - 0.1}] 149.78 [expr {$su_drain + 0.41}] 150.22
+
+    # su from the drains of MSU1 and MSU2 to the gate of MSU3
+    set gate [expr {$x(MSU3) + 0.2}]
+    fold_track $su_level $gate $su_drain
+    label su c metal3
+    fold_paint metal2 [expr {$gate - 0.15}] 139.2 [expr {$gate + 0.15}] [expr {$su_level + 0.2}]
+    fold_cut via2 $gate $su_level
+    fold_paint metal3 [expr {$x(MSU1) - 0.2}] 138.8 [expr {$x(MSU1) + 0.2}] [expr {$su_level + 0.2}]
+    fold_cut via2 $x(MSU1) 139.0
+    fold_paint metal3 [expr {$su_drain - 0.2}] [expr {$su_level - 0.2}] [expr {$su_drain + 0.2}] 150.2
+    fold_cut via2 $su_drain 150.0
+
+    # NMOS rings and the sources of MSU1 to the substrate ring, the gate of MSU2 to them
+    lassign $ring(MSU1) left bottom right top
+    set spine [expr {$left + 0.49}]
+    fold_paint metal1 [expr {$spine - 0.3}] [expr {$fold_plan(array_ring_top) - 0.15}] \
+        [expr {$spine + 0.3}] [expr {$bottom + 0.04}]
+    fold_paint metal1 [expr {[lindex $ring(MSU3) 2] - 0.1}] 136.8 [expr {$left + 0.1}] 137.2
+    fold_paint metal1 [expr {$left - 0.08}] 134.8 [expr {$x(MSU1) - $outer}] 135.2
+    fold_paint metal1 [expr {$x(MSU1) + $outer}] 134.8 [expr {$right + 0.08}] 135.2
+    set tap [expr {$right - 0.39}]
+    fold_paint metal1 [expr {$tap - 0.2}] [expr {$top - 0.08}] [expr {$tap + 0.2}] [expr {$top + 0.8}]
+    fold_via via1 $tap [expr {$top + 0.6}]
+    fold_paint metal2 [expr {$tap - 0.2}] [expr {$top + 0.6}] [expr {$tap + 0.2}] 149.6
+}
+
 # PMOS CASCODES, SWITCHES AND LOADS
 
 proc fold_draw_pcascodes {} {
@@ -1061,6 +1161,9 @@ proc fold_draw_pcascodes {} {
         fold_paint metal3 [expr {$column - 0.2}] [expr {$turn - 0.2}] [expr {$column + 0.2}] [expr {$low + 0.2}]
         fold_cut via2 $column $low
     }
+    set fold_plan(py_turn) $turn
+    fold_track $turn $fold_plan(py_column) $fold_plan(py_lane)
+    fold_cut via2 $fold_plan(py_lane) $turn
 
     # sources across to the qx and qy columns
     set fold_plan(qx_column) [expr {$centre - 9.5}]
@@ -1078,8 +1181,8 @@ proc fold_draw_pcascodes {} {
         fold_paint metal2 [expr {$x($name) - 0.2}] [expr {$y + 10.1}] [expr {$x($name) + 0.2}] [expr {$pcas + 0.2}]
         fold_cut via2 $x($name) $pcas
     }
-    fold_track $pcas $fold_plan(pcas_lane) $x(MCPY)
-    fold_cut via2 $fold_plan(pcas_lane) $pcas
+    fold_track $pcas $fold_plan(pcas_riser) $x(MCPY)
+    fold_cut via2 $fold_plan(pcas_riser) $pcas
 
     set fold_plan(pcascode_rail) [fold_ring_rail {MCPX MCPY} below]
 }
@@ -1166,16 +1269,22 @@ proc fold_draw_loads {} {
         fold_cut via2 $x($name) $gate
     }
     fold_track $gate $x(MLX) $fold_plan(py_lane)
-    fold_lane $fold_plan(py_lane) $fold_plan(drain_level) $gate
+    fold_lane $fold_plan(py_lane) $fold_plan(py_turn) $gate
     fold_cut via2 $fold_plan(py_lane) $gate
 
-    # MB5 as a diode on pcas
+    # MB5 as a diode on pcas. The pcas lane leaves MB4 at the array and steps
+    # over to its riser below the cascodes, which cover the array's column.
     set diode [expr {$x(MB5) - $strip}]
-    fold_track $gate $diode $fold_plan(pcas_lane)
+    set step [expr {$fold_plan(switch_y) + 7.0}]
+    fold_track $gate $fold_plan(pcas_riser) $x(MB5)
     fold_paint metal3 [expr {$diode - 0.2}] [expr {$gate - 0.2}] [expr {$diode + 0.2}] [expr {$y + 0.2}]
     fold_cut via2 $diode $y
-    fold_cut via2 $fold_plan(pcas_lane) $gate
-    fold_lane $fold_plan(pcas_lane) [expr {$fold_plan(unit_y) + 55.0}] $gate
+    fold_cut via2 $fold_plan(pcas_riser) $gate
+    fold_lane $fold_plan(pcas_lane) [expr {$fold_plan(unit_y) + 55.0}] $step
+    fold_track $step $fold_plan(pcas_riser) $fold_plan(pcas_lane)
+    fold_cut via2 $fold_plan(pcas_lane) $step
+    fold_cut via2 $fold_plan(pcas_riser) $step
+    fold_lane $fold_plan(pcas_riser) $step $gate
 
     # sources up to the vdd strip on Metal3
     foreach name {MB5 MLX MLY} {
@@ -1253,6 +1362,7 @@ proc ls_draw_fold {} {
     fold_draw_nswitches
     fold_draw_ncascodes
     fold_draw_resistor
+    fold_draw_startup
     fold_draw_pcascodes
     fold_draw_pswitches
     fold_draw_loads
@@ -1638,7 +1748,7 @@ proc output_compensation {} {
         [dict get $output_layout rd3] [dict get $output_layout divider_bottom]]
 
     # CC from o1 to cz
-    set cc [output_cap CC 24 40.0 96.0]
+    set cc [output_cap CC 28 40.0 96.0]
     lassign [output_cap_top $cc 1 6.0] x y
     output_wire metal3 0.4 $x $y $lane_o1 $y
     output_via via2 $lane_o1 $y
@@ -1650,23 +1760,25 @@ proc output_compensation {} {
 
 # SWITCH LOGIC
 
-# One select chain is two long-gate delay inverters, a NAND of the input and the delayed
-# input, and two buffers. Each column holds a PMOS over an NMOS. Gates are joined on
-# Metal2 and drains on Metal3, which hop to the next gate in the channel between rows.
-proc output_chain {suffix input x0 outputs} {
+# One select chain is a NAND of its select input and the other chain's sense output, an
+# inverter and a sense inverter. Each column holds a PMOS over an NMOS. Gates are joined on
+# Metal2 and drains on Metal3, which hop to the next gate in the channel between rows. The
+# NAND's second input and the sense output land on the Metal4 cross tracks named by
+# interlock and by the last of outputs.
+proc output_chain {suffix input x0 outputs interlock} {
+    global output_layout
     set prow 344.0
-    set nrow 322.0
+    set nrow [dict get $output_layout logic_row]
+    set cross [dict get $output_layout cross]
     set gap 0.8
     set jog 331.5
     set jog2 333.0
     set track 329.5
     set specs {
-        D1 2 1 2 1
-        D2 2 1 2 1
-        G2 4 4 0.5 1
-        G1 4 4 0.5 1
+        G2 8 8 0.5 1
+        G1 8 8 0.5 1
         E1 16 8 0.5 2
-        E2 8 4 0.5 1
+        D1 1 4 0.5 1
     }
     set columns {}
     set x [expr {$x0 + 1.8}]
@@ -1680,39 +1792,53 @@ proc output_chain {suffix input x0 outputs} {
         set x [expr {$x + $width + $gap}]
     }
     set right [expr {$x - $gap}]
-    lassign $columns d1 d2 g2 g1 e1 e2
+    lassign $columns g2 g1 e1 d1
 
     # Gates down the columns. A short gate's line is set left of its pads, because a hop
-    # landing on the gate itself would come too close to the drain line.
+    # landing on the gate itself would come too close to the drain line. The strips of a
+    # 1 um finger reach almost to its gate pad, so there the line steps across short of the
+    # device and enters the pad from outside.
     set lines {}
     foreach column $columns {
         set p [dict get $column p]
         set n [dict get $column n]
         set line [output_gate $p 0]
+        set ends [list [dict get $p bottom] [dict get $n top]]
         if {[dict get $p length] < 1} {
             set line [expr {$line - 0.6}]
+            set ends {}
             foreach device [list $p $n] side {-1 1} {
                 set y [dict get $device [expr {$side > 0 ? "top" : "bottom"}]]
-                output_rect metal2 [expr {$line - 0.15}] [expr {$y - 0.145}] \
-                    [output_gate $device 0] [expr {$y + 0.145}]
+                set gate_x [output_gate $device 0]
+                if {[dict get $device finger] < 2} {
+                    set step [expr {$y + 0.6 * $side}]
+                    output_wire metal2 0.3 $line $step $gate_x $step
+                    output_rect metal2 [expr {$gate_x - 0.14}] $step [expr {$gate_x + 0.14}] $y
+                    lappend ends $step
+                } else {
+                    output_rect metal2 [expr {$line - 0.15}] [expr {$y - 0.145}] \
+                        $gate_x [expr {$y + 0.145}]
+                    lappend ends $y
+                }
             }
         }
-        output_wire metal2 0.3 $line [dict get $p bottom] $line [dict get $n top]
+        output_wire metal2 0.3 $line [lindex $ends 0] $line [lindex $ends 1]
         output_patch $p 1
         output_patch $n -1
         lappend lines $line
     }
-    lassign $lines line_d1 line_d2 line_g2 line_g1 line_e1 line_e2
+    lassign $lines line_g2 line_g1 line_e1 line_d1
 
-    # sources to the rails
+    # Sources to the rails. The 1 um PMOS takes its vias nearer the middle of its strips.
     foreach column $columns {
         set p [dict get $column p]
         set n [dict get $column n]
         set sources [list 0]
         if {[dict get $column nf] == 2} {set sources [list 0 2]}
+        set offset [expr {[dict get $p finger] < 2 ? 0.2 : 0.5}]
         foreach k $sources {
             set x [output_column $p $k]
-            set y [expr {[dict get $p cy] + 0.5}]
+            set y [expr {[dict get $p cy] + $offset}]
             output_via via2 $x $y
             output_wire metal3 0.3 $x $y $x 347.9
             output_stack $x 344.95 1 3
@@ -1722,17 +1848,17 @@ proc output_chain {suffix input x0 outputs} {
             set x [output_column $n $k]
             set y [expr {[dict get $n cy] - 0.2}]
             output_via via2 $x $y
-            output_wire metal3 0.3 $x $y $x 321.1
-            output_stack $x 321.1 1 3
+            output_wire metal3 0.3 $x $y $x [expr {$nrow - 0.9}]
+            output_stack $x [expr {$nrow - 0.9}] 1 3
         }
     }
 
     # drains down the columns
-    foreach column [list $d1 $d2 $g1 $e1 $e2] {
+    foreach column [list $g1 $e1 $d1] {
         set p [dict get $column p]
         set n [dict get $column n]
         set x [output_column $p 1]
-        set upper [expr {[dict get $p cy] - 0.5}]
+        set upper [expr {[dict get $p cy] - ([dict get $p finger] < 2 ? 0.2 : 0.5)}]
         set lower [expr {[dict get $n cy] + 0.2}]
         output_via via2 $x $upper
         output_via via2 $x $lower
@@ -1753,25 +1879,28 @@ proc output_chain {suffix input x0 outputs} {
     output_wire metal3 0.3 [output_column $n2 1] $y [output_column $n1 0] $y
 
     # hops to the next gate
-    foreach {from x2 y} [list $d1 $line_d2 $jog $d2 $line_g2 $jog $g1 $line_e1 $jog $e1 $line_e2 $jog2] {
+    foreach {from x2 y} [list $g1 $line_e1 $jog $e1 $line_d1 $jog2] {
         set x1 [output_column [dict get $from p] 1]
         output_wire metal3 0.3 $x1 $y $x2 $y
         output_via via2 $x2 $y
     }
+
+    # interlock input and sense output on their cross tracks
+    output_stack $line_g2 [dict get $cross $interlock] 2 4
+    output_via via3 [output_column [dict get $d1 p] 1] [dict get $cross [lindex $outputs 2]]
 
     # input down to the channel
     set lane [expr {$x0 + 0.3}]
     output_wire metal3 0.3 $lane $track $lane 346.2
     output_stack $lane $track 1 3
     output_wire metal1 0.3 $lane $track $line_g1 $track
-    output_via via1 $line_d1 $track
     output_via via1 $line_g1 $track
     output_via via2 $lane 346.2
     output_wire metal2 1.0 $lane 346.2 $lane 349.5
     output_pin $input metal2 [expr {$lane - 0.5}] 348.5 [expr {$lane + 0.5}] 350.0
 
-    # outputs up to the edge
-    foreach column [list $e1 $e2] name $outputs {
+    # NAND and inverter outputs up to the edge
+    foreach column [list $g1 $e1] name [lrange $outputs 0 1] {
         set x [output_column [dict get $column p] 1]
         output_wire metal3 0.3 $x [expr {[dict get [dict get $column p] cy] - 0.5}] $x 346.2
         output_via via2 $x 346.2
@@ -1793,20 +1922,37 @@ proc output_chain {suffix input x0 outputs} {
     return $right
 }
 
+# The chains are joined by the cross tracks aon and bon on Metal4, each between two vss
+# shields. Chain B starts where its input lane meets the sel port of the top cell.
 proc output_logic {} {
     global output_layout
-    set first [output_chain A selb 38.5 {gap gan}]
-    set end [output_chain B sel [expr {$first + 3.0}] {gbp gbn}]
+    set nrow 318.0
+    dict set output_layout logic_row $nrow
+    dict set output_layout cross [dict create aon 330.6 bon 332.0]
+    set shields {329.9 331.3 332.7}
+    set left 39.5
+    output_chain A selb 38.5 {gan gap aon} bon
+    set end [output_chain B sel 62.58 {gbn gbp bon} aon]
 
     # vss from the strap and a pin
-    output_rect metal1 38.3 320.4 [expr {$end + 0.2}] 321.5
+    output_rect metal1 38.3 [expr {$nrow - 1.6}] [expr {$end + 0.2}] [expr {$nrow - 0.5}]
     set strap [dict get $output_layout dummy2]
-    output_rect metal2 $strap 320.8 39.0 321.6
-    output_via via1 38.7 321.2 0.4 0.4
-    set lane [expr {$first + 1.5}]
-    output_via via1 $lane 321.0 0.4 0.4
-    output_wire metal2 0.6 $lane 321.0 $lane 349.7
+    output_rect metal2 $strap [expr {$nrow - 1.2}] 39.0 [expr {$nrow - 0.4}]
+    output_via via1 38.7 [expr {$nrow - 0.8}] 0.4 0.4
+    set lane 61.08
+    output_via via1 $lane [expr {$nrow - 1.0}] 0.4 0.4
+    output_wire metal2 0.6 $lane [expr {$nrow - 1.0}] $lane 349.7
     output_pin vss metal2 [expr {$lane - 0.5}] 348.5 [expr {$lane + 0.5}] 350.0
+
+    # cross tracks and shields
+    dict for {net y} [dict get $output_layout cross] {
+        output_wire metal4 0.3 $left $y $end $y
+        label $net c metal4
+    }
+    foreach y $shields {
+        output_wire metal4 0.3 $left $y $end $y
+        output_stack $lane $y 2 4
+    }
 }
 
 # SUPPLIES AND PORTS
@@ -1948,13 +2094,13 @@ proc ls_draw_level_shifter {} {
         foldx 253.7 {1.0}   {104.04} {}
         gap   254.9 {4.2}   {90.04}  270.5
         gbp   256.1 {5.8}   {170.04} 272.0
-        gan   257.3 {48.95} {85.04}  273.5
-        gbn   258.5 {52.43} {175.04} 275.0
+        gan   257.3 {62.95} {85.04}  273.5
+        gbn   258.5 {66.43} {175.04} 275.0
         fb    259.7 {113.5} {}       266.0
         o1    260.9 {}      {100.04} 267.5
         ncas  262.1 {}      {108.04} 120.0
-        a     263.3 {39.8}  {}       {}
-        b     264.5 {41.6}  {}       {}
+        a     263.3 {51.04} {}       {}
+        b     264.5 {52.84} {}       {}
     }
     foreach {net y from_pairs from_fold lane} $c1 {
         set xs {}
@@ -1995,10 +2141,10 @@ proc ls_draw_level_shifter {} {
 
     # CHANNEL C2, ABOVE THE OUTPUT
     set c2 [list \
-        gap  351.5 270.5 [expr {$ox + 55.49}] \
-        gbp  352.7 272.0 [expr {$ox + 79.57}] \
-        gan  353.9 273.5 [expr {$ox + 59.07}] \
-        gbn  355.1 275.0 [expr {$ox + 83.15}] \
+        gap  351.5 270.5 [expr {$ox + 47.09}] \
+        gbp  352.7 272.0 [expr {$ox + 71.17}] \
+        gan  353.9 273.5 [expr {$ox + 44.39}] \
+        gbn  355.1 275.0 [expr {$ox + 68.47}] \
         vss  356.3 264.5 [expr {$ox + 61.08}]]
     foreach {net y lane pin} $c2 {
         top_stub $pin [expr {$ot - 0.75}] $y

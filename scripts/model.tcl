@@ -182,9 +182,12 @@ if {$fit_only} {
 # The model's sign turns within a few uV, and at the bench's reltol its mean output moves by
 # 0.02 % with the timestep, so the model alone runs at reltol 1e-6.
 set stimulus ".param freq=50e3 amp=0.5\n"
-set transistor_dir [simulate transistors [deck rectify.sp $cells {} $stimulus]]
+# The probes of the swap and the exchange read the transistors' inner nodes, so both runs leave
+# them out.
+set probes {benches/swap_offset.spice benches/exchange_paths.spice}
+set transistor_dir [simulate transistors [deck rectify.sp $cells $probes $stimulus]]
 set model_dir [simulate model [deck rectify.sp [list $card_path] \
-    {spice/gain_stage.spice spice/channel.spice} "$stimulus.options reltol=1e-6\n"]]
+    [concat {spice/gain_stage.spice spice/channel.spice} $probes] "$stimulus.options reltol=1e-6\n"]]
 set figures {out_mean mean_error_pct}
 if {[catch {
     set transistors [fit::read_meas [file join $transistor_dir transistors.log] $figures]

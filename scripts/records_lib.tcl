@@ -37,7 +37,7 @@ proc records::sensed_peak {current rbody cbody frequency} {
 proc records::deck {points header card testbench} {
     set text "records: the Verilog-A channel model over a sweep\n"
     append text ".include $header\n.include $card\n"
-    append text ".param freq=50e3 amp=0.5 tsig=4u\n.include $testbench\n"
+    append text ".param freq=50e3 amp=0.5 tready=4u\n.include $testbench\n"
     append text ".options reltol=1e-6\n.save v(out) v(inp) v(inn)\n.control\n"
     append text "echo \"point out_mean sense_mean\" > points.dat\n"
     set number 0

@@ -14,3 +14,7 @@ The fine transfer now comes from a ramp of 10 uV/us through the threshold, 40 us
 ``benches/model_comparator.sp``. The comparator's delay (15 ns) moves the threshold by 0.15 uV at
 that rate, and the width at typical comes out at 1.1 uV. The delay steps start 50 ns into their
 run, since the wait of 300 ns that the comparator bench uses only cost simulation time.
+
+With the preamplified comparator the coarse DC sweep stopped at the transition as well, so the
+threshold now comes from a triangle of 20 mV each way (``comparator_dc.rst``). The width at
+typical is then below 1 uV.

@@ -7,7 +7,9 @@ A gain stage doubles the difference, a comparator finds its sign, a mux swaps th
 `a` always holds the larger side, and a differential difference amplifier (DDA) turns
 2(a - b) into an output referred to vss. The level shifter exchanges its matched current sources
 and its feedback pair on every comparator decision, so that most of its offset cancels in the
-mean output of an untrimmed part. The whole channel runs on one 3.0 to 3.6 V supply with
+mean output of an untrimmed part. A preamplifier ahead of the comparator keeps the point at
+which the channel swaps within about 1 mV of the zero crossing, so that small signals keep their
+accuracy over mismatch. The whole channel runs on one 3.0 to 3.6 V supply with
 sg13_hv devices, rppd resistors and cap_cmim capacitors.
 
 ```
@@ -84,7 +86,7 @@ xschem, Magic, OpenVAF, tclsh and GNU make, and `signoff`, the project's sign-of
 must be installed for the checks to run. Only a last line of `SIGNOFF PASS` from `signoff run`
 is signed off. `SIGNOFF OPEN` means that every failing item stands in `signoff/pending`.
 
-    make run            # netlists and draws the cells, runs the channel at typical
+    make run            # netlists and draws the cells, runs the channel once at typical (about 35 s)
     make check          # netlists, layout, model, Tcl tests, then signoff run on every configuration
     make records        # the model's long records at each corner's fit (doc/records/)
     make noise          # .noise estimate in each select state at every corner (doc/records/noise.rst)
@@ -92,19 +94,27 @@ is signed off. `SIGNOFF OPEN` means that every failing item stands in `signoff/p
     make plots          # the datasheet's PNGs (installs Debian's gnuplot-nox where gnuplot is missing)
     make crossings      # every block's bench at the crossings of the ranges, once (doc/crossings.rst)
     make offset-split   # level-shifter offset by device group over 30 seeds (doc/offset_split.rst)
+    make offset-split-small  # the same split of the mean error at 40 mV peak (doc/offset_split.rst)
     make edges          # level-shifter nodes after each select edge, channel at 100 kHz
+    make pictures       # each schematic and symbol as a PNG under doc/cells/ (installs librsvg2-bin)
 
-`make check` is the test command that CI (`.ci/run`) calls after installing what is missing.
-The records, noise, table and plots are outside CI. `make plots` reads the records, a finished
+`make run` is the first thing to try: one channel run at full scale and 50 kHz on the extracted
+level shifter (`benches/main.toml`, one measured period, 32 to 36 s on this machine), which
+prints the mean error, the output peak and minimum, the supply power, the swap offset and the
+exchange paths. `make check` is the
+test command that CI (`.ci/run`) calls after installing what is missing. The records, noise,
+table, plots and pictures are outside CI. `make plots` reads the records, a finished
 `signoff run` of `signoff/kokra.toml` for the seeds, and the GDS for the layout picture, which
 `$PYTHON_EXE` draws with the klayout module.
 
 ## Cells
 
-Leaf cells are xschem schematics in `cells/`, netlisted into `build/xschem/` by `make netlist`.
-The two levels above are SPICE in `spice/`. The level shifter is also drawn: `make layout` runs
+Leaf cells are xschem schematics in `cells/`, each with its symbol (`cells/NAME.sym`, pins in the
+order of the `.subckt` line), netlisted into `build/xschem/` by `make netlist`. The two levels
+above are SPICE in `spice/`. The level shifter is also drawn: `make layout` runs
 `layout/level_shifter.tcl` in Magic and writes `build/layout/level_shifter.gds`, and every row of
-`signoff/kokra.toml` simulates its extracted netlist (capacitance only).
+`signoff/kokra.toml` simulates its extracted netlist (capacitance only). The pictures below are
+made by `make pictures` from the committed sheets.
 
 | Cell | View | Ports |
 |---|---|---|
@@ -117,28 +127,59 @@ The two levels above are SPICE in `spice/`. The level shifter is also drawn: `ma
 | channel | SPICE | vdd vss inp inn out |
 
 - **opamp**: PMOS-input two-stage Miller amplifier, 200 uA, 3 pF with a 3.1 kohm zero resistor.
-- **comparator**: PMOS-input differential stage, NMOS gain stage and inverters that drive sel and
-  selb rail to rail, with a transmission gate matching the two paths. In the channel it compares
-  the gain stage's inputs, which the mux cannot disturb (`doc/notes/select_chatter.rst`).
+- **comparator**: a two-stage preamplifier (PMOS pairs of 200 um by 3 um and 40 um by 1 um, each
+  on 25 kohm rppd loads, gain about 40 in all) ahead of the two-stage open-loop comparator
+  (PMOS pair, NMOS mirror and gain stage, inverters that drive sel and selb rail to rail with a
+  transmission gate matching the two paths). Its offset is 0.4 mV sigma and its delay 25 ns at
+  10 mV overdrive. In the channel it compares the gain stage's inputs, which the mux cannot
+  disturb (`doc/notes/select_chatter.rst`).
 - **swap_mux**: four transmission gates of 10 um NMOS and PMOS.
-- **level_shifter**: two PMOS pairs of 800 um by 2 um devices with 40 uA split tails and a
+- **level_shifter**: two PMOS pairs of 800 um by 4 um devices with 40 uA split tails and a
   54 kohm rppd between each pair's sources, each input device in its own n-well tied to its
   source, folded into NMOS cascodes at about 0.23 V, a PMOS common-source output stage and a
   divider of four 20 kohm units. The fold sinks, the signal pair's tails and the loads are
   exchanged between the two sides on every decision, and the feedback pair trades its gates
-  and drains, through make-before-break drivers inside the cell (`doc/offset_cancellation.rst`).
+  and drains, through interlocked drivers inside the cell that keep a path for every source
+  whatever the skew of sel and selb (`doc/offset_cancellation.rst`). A start-up charges the fold
+  sinks' gate line after power-up (`doc/notes/fold_start.rst`).
 - **bias**: NMOS beta multiplier with a 10 kohm rppd, a start-up injector and four 10 uA sinks.
 - **gain_stage**: the two op-amps with Rf of one 20 kohm rppd unit and Rg = 2 Rf of two.
+
+opamp, with its symbol:
+
+![opamp](doc/cells/opamp.png) ![opamp symbol](doc/cells/opamp_symbol.png)
+
+comparator:
+
+![comparator](doc/cells/comparator.png) ![comparator symbol](doc/cells/comparator_symbol.png)
+
+swap_mux:
+
+![swap_mux](doc/cells/swap_mux.png) ![swap_mux symbol](doc/cells/swap_mux_symbol.png)
+
+level_shifter:
+
+![level_shifter](doc/cells/level_shifter.png)
+![level_shifter symbol](doc/cells/level_shifter_symbol.png)
+
+bias:
+
+![bias](doc/cells/bias.png) ![bias symbol](doc/cells/bias_symbol.png)
+
+The kit's rppd symbol prints its resistance as the unevaluated formula of its value attribute in
+this xschem (3.4.7), so each resistor carries that text beside its size reason.
 
 ## Layout
 
 The level shifter is one Magic Tcl script that draws three groups with the kit's device
 generators and wires them in a top cell (about 369 um by 508 um). The input devices form two
-common-centroid quads of half devices, each half in its own n-well tied to its source, beside the
-interdigitated Rs strips. The tails and the bias mirror are twenty interdigitated fingers, the
+common-centroid quads of half devices of eight 4 um fingers, each half in its own n-well tied to
+its source, beside the interdigitated Rs strips. The halves have no dummy fingers, since a well
+of ten 4 um fingers is too wide for the kit's latch-up rule to the ring tie; every half has the
+same edges. The tails and the bias mirror are twenty interdigitated fingers, the
 fold sinks twenty more with their references, and the divider is four unit strips in common
-centroid between two dummies. The exchange switches sit beside the nodes they serve. The cell
-passes DRC and LVS in `signoff/level_shifter.toml`, which also holds its gain at every corner on
+centroid between two dummies. The exchange switches sit beside the nodes they serve, and the
+exchange drivers' cross lines run between vss shields. The cell passes DRC and LVS in `signoff/level_shifter.toml`, which also holds its gain at every corner on
 the extracted netlist, with the reference current from the bench.
 
 ## Benches
@@ -147,14 +188,24 @@ Decks are in `benches/` and take their models, corner and supply from signoff. T
 testbench (`benches/channel_tb.spice`) drives a floating sine current into 1 kohm electrodes and an
 820 ohm, 1 nF body held at 1.0 V through 1 Mohm per side, and loads the output with 100 kohm and
 100 pF. The source amplitude is computed from the requested sensed peak and printed as
-src_peak_ua. Every bench runs with a charge tolerance of 1e-15 C (`doc/notes/timestep_ce_p.rst`).
+src_peak_ua. The source runs from the start of the run, so that the comparator never waits
+balanced at zero input for it (`doc/notes/source_start.rst`). Every bench runs with a charge
+tolerance of 1e-15 C (`doc/notes/timestep_ce_p.rst`) and a 1e12 ohm shunt on every node
+(`doc/notes/comparator_dc.rst`).
+
+The exchange paths (`benches/exchange_paths.spice`) judge each exchanged drain (tails, sinks,
+fold loads, feedback drains) by how far it leaves the span of the two nodes its switches join it
+to, in % of its room toward its own rail, and the feedback pair's gates by how well they hold
++-fb through the overlap. A source that loses its path drifts toward its rail.
 
 | Bench | What it runs |
 |---|---|
-| rectify | channel, one settling period and two measured periods |
+| rectify | channel, one settling period and two measured periods; also the swap offset (inp - inn at the sel edges) and the exchange paths |
 | linearity | channel at seven amplitudes, line fit by `scripts/linearity_post.tcl` |
 | zero_input | channel without signal, 30 mismatch seeds |
 | comparator | comparator loaded by the mux and the level shifter, 10 mV overdrive steps |
+| comparator_offset | the same comparator and load on a slow triangle, offset from both trip points, 30 seeds |
+| exchange_skew | level shifter with its bias, sel and selb skewed by 4 ns both ways on four exchanges |
 | shifter_loop | level shifter broken at the feedback gate, three output levels, by `scripts/shifter_loop.tcl` |
 | gain_loop | both op-amp loops broken at once, common and differential mode |
 | startup | bias block after supply ramps of 1 us and 1 ms |
@@ -164,12 +215,15 @@ src_peak_ua. Every bench runs with a charge tolerance of 1e-15 C (`doc/notes/tim
 | model, model_fit | the model's fit from the blocks and its agreement with the channel, by `scripts/model.tcl` (`doc/model.rst`) |
 | shifter_headroom, exchange_edges | outside CI, in `benches/crossings.toml` |
 | noise, waveforms | outside CI, in `benches/datasheet.toml` |
+| channel | the rectify deck once, for `make run`, in `benches/main.toml` |
 
-Four planted faults (`tests/faults/`) are [[fault]] entries: the bias start-up injector left
+Five planted faults (`tests/faults/`) are [[fault]] entries: the bias start-up injector left
 out, caught by bias_startup at the 1 us ramp; one Rg unit of the gain stage left out, caught by
 mean_error_typical; one Rf strip of the gain stage 10 um short, which moves the model's fitted
-gain to 1.983 and is caught by gain_stage_gain while every channel row passes it; and the well
-tie of one input half left off in the layout, caught by LVS in `signoff/level_shifter.toml`.
+gain to 1.983 and is caught by gain_stage_gain while every channel row passes it; the second
+NAND input of exchange state A wired to its own sense line in the schematic and the layout,
+caught by exchange_skew; and the well tie of one input half left off in the layout, caught by
+LVS in `signoff/level_shifter.toml`.
 The Tcl measurement and fitting code has its own tests (`make test`).
 
 ## Model
