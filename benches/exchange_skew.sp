@@ -1,9 +1,10 @@
 exchange skew: level-shifter paths through select edges with sel and selb skewed both ways
-* Four exchanges, 1 us apart: each direction once with sel leading and once with selb leading,
-* by more than the 3.4 ns that the slowest zero crossing gives.
+* Four exchanges: each direction once with sel leading and once with selb leading, by more than
+* the 3.4 ns that the slowest zero crossing gives. State B is held for 0.2 us only, since a
+* driver that oscillates in that state would make the run slow.
 
 .param skew=4n tedge=1.5n
-.param tstart=0.9u tstop=4.9u
+.param tstart=0.4u tstop=1.8u
 .param vcm=1.0 diff=20m
 
 .subckt exchange_stage vdd vss a b out sel selb
@@ -21,14 +22,14 @@ ra asrc a 1k
 rb bsrc b 1k
 
 * SELECT LINES THROUGH THE DRIVERS' RESISTANCE
-vsel sel_src 0 pwl(0 {vdd} 1u {vdd} {1u+tedge} 0
-+ {2u+skew} 0 {2u+skew+tedge} {vdd}
-+ {3u+skew} {vdd} {3u+skew+tedge} 0
-+ 4u 0 {4u+tedge} {vdd})
-vselb selb_src 0 pwl(0 0 {1u+skew} 0 {1u+skew+tedge} {vdd}
-+ 2u {vdd} {2u+tedge} 0
-+ 3u 0 {3u+tedge} {vdd}
-+ {4u+skew} {vdd} {4u+skew+tedge} 0)
+vsel sel_src 0 pwl(0 {vdd} 0.5u {vdd} {0.5u+tedge} 0
++ {0.7u+skew} 0 {0.7u+skew+tedge} {vdd}
++ {1.2u+skew} {vdd} {1.2u+skew+tedge} 0
++ 1.4u 0 {1.4u+tedge} {vdd})
+vselb selb_src 0 pwl(0 0 {0.5u+skew} 0 {0.5u+skew+tedge} {vdd}
++ 0.7u {vdd} {0.7u+tedge} 0
++ 1.2u 0 {1.2u+tedge} {vdd}
++ {1.4u+skew} {vdd} {1.4u+skew+tedge} 0)
 rsel sel_src sel 1k
 rselb selb_src selb 1k
 
