@@ -5,7 +5,8 @@ The three sign-off corners pair slow devices with slow passives, cold and low su
 with fast, hot and high supply. The specification's ranges (3.0 to 3.6 V, 0 to 70 C, untrimmed
 passives) also allow the crossings below, which CI does not run. ``make crossings`` runs each
 block's bench (opamp, comparator, shifter_dc, shifter_loop, gain_loop, startup) and the channel
-(rectify at 0.5 V and 20, 50 and 100 kHz, and at 0.65 V and 20 kHz) once at each of them, with
+(rectify at 0.5 V and 20, 50 and 100 kHz, at 0.65 V and 20 kHz, at 40 mV over the body range
+and at 25 mV and 20 kHz) once at each of them, with
 every row of ``signoff/kokra.toml`` judged there, and writes ``doc/crossings_figures.rst``.
 
 .. list-table::
@@ -42,10 +43,12 @@ What the runs showed
 --------------------
 
 Every row holds at every crossing (the table would mark a miss as "missed" and a run that gave
-no figure as "not measured"). The hot, slow, low-resistance crossing is where the constant-gm
-bias drives the most current, so the full-steering voltage (2.68 V) and the switch drops are
-highest there, and the sinks keep more margin than at 0 C. The fast, hot, low-supply crossing
-has the lowest loop margins, 63.2 degrees for the gain stage and 74.9 for the level shifter.
-Mean errors stay within 0.09 % at full scale and 0.28 % at 40 mV over the body range.
+no figure as "not measured"). The runs in the table were made again for the preamplified
+comparator and the interlocked exchange drivers. The hot, slow, low-resistance crossing is where
+the constant-gm bias drives the most current, so the full-steering voltage (2.68 V) and the
+supply power (3.73 mW) are highest there. The fast, hot, low-supply crossing has the lowest loop
+margins, 61.5 degrees for the gain stage and 59.5 for the level shifter. Mean errors stay within
+0.22 % at full scale and 0.40 % at 40 mV over the body range, and no exchanged drain leaves more
+than 6.3 % of its room at 25 mV and 20 kHz.
 
 .. include:: crossings_figures.rst

@@ -72,13 +72,14 @@ Operating conditions
    * - Load
      - 100 kohm (rhigh) and 100 pF (cap_cmim) to vss
    * - Supply current
-     - 0.84 mA at 3.3 V and 27 C, typical (the power row's 2.76 mW)
+     - 0.97 mA at 3.3 V and 27 C, typical (the power row's 3.19 mW at 100 kHz)
 
 Electrical characteristics
 --------------------------
 
-Every figure below is from the release run of 2026-12-23 (``signoff run --release`` on
-``signoff/kokra.toml`` and ``signoff/level_shifter.toml``, commit named in the README). The
+Every figure below is from the clean-clone CI run of commit 869ca25 on 2026-12-23 (``.ci/run``,
+which runs ``signoff run`` on ``signoff/kokra.toml`` and ``signoff/level_shifter.toml`` and ended
+SIGNOFF PASS on both). The
 corners are typical (tt, 3.3 V, 27 C), slow (ss, 3.0 V, 0 C, slow resistors, capacitors and
 bipolars) and fast (ff, 3.6 V, 70 C, fast passives). A row with mismatch gives the mean and three
 sigma over seeds 1 to 30. A figure from "transistors" is the channel or a block at transistor
@@ -99,10 +100,10 @@ Noise
 ngspice has no periodic noise analysis, so the noise is an estimate from ``.noise`` about each
 static state of the select lines (``make noise``, ``doc/records/noise.rst``), with the schematic
 channel and the extracted level shifter and a noiseless source. Referred to the differential
-input, the density at 50 kHz is 103.5 nV/sqrt(Hz) at typical (103.0 at slow, 105.8 at fast),
+input, the density at 50 kHz is 104.3 nV/sqrt(Hz) at typical (103.8 at slow, 106.8 at fast),
 the same in both states. Over the filter's bandwidth, as the noise at the filter node from
-100 Hz to 100 MHz over the channel's gain of 4, it is 22.8 uV rms at typical (20.1 at slow,
-27.4 at fast). Half of that rms lies below 1 kHz, as 1/f noise of the level shifter's fold sinks,
+100 Hz to 100 MHz over the channel's gain of 4, it is 23.0 uV rms at typical (20.3 at slow,
+27.7 at fast). Half of that rms lies below 1 kHz, as 1/f noise of the level shifter's fold sinks,
 which the exchange chops in operation, so the static estimate is high there. The typical rms is
 84 dB below the full-scale sine (0.35 V rms).
 
@@ -114,14 +115,14 @@ blocks at each corner. Its records, made with ``make records`` on 2026-12-23 fro
 each corner's fitted parameters, are in ``doc/records/``:
 
 - ``linearity.rst``: 40 amplitudes from 5 to 100 % of full scale at 20, 50 and 100 kHz. The
-  linearity is at most 0.0049 % of the full-scale mean against the specification's 0.5 %.
-- ``frequency.rst``: mean-output error from 10 to 200 kHz at full scale, from -0.058 to
-  +0.033 % over the three corners.
+  linearity is at most 0.0046 % of the full-scale mean against the specification's 0.5 %.
+- ``frequency.rst``: mean-output error from 10 to 200 kHz at full scale, from -0.141 to
+  +0.043 % over the three corners.
 - ``body_range.rst``: the body range with the source at 800 uA, sensed peaks of 40 to 656 mV,
-  errors from -0.024 to +0.39 %.
+  errors from -0.040 to +0.349 %.
 
 The fitted parameters and the agreement at each corner are in the table above. At full scale
-the model lies within 0.04 % of the full-scale mean of the transistors, against the 0.3 % of
+the model lies within 0.08 % of the full-scale mean of the transistors, against the 0.3 % of
 model_agreement. Below 10 % of full scale its error differs from the transistors' by up to
 0.16 % of the reading (``doc/model.rst``).
 
@@ -147,7 +148,7 @@ Mean-output error against frequency, model at each corner's fit.
 .. image:: plots/seeds.png
 
 Mean-output error at 50 kHz over the 30 mismatch seeds at each corner, transistors, from the
-release run.
+clean-clone CI run of commit 869ca25.
 
 .. image:: plots/level_shifter.png
 

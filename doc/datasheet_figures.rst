@@ -1,4 +1,4 @@
-.. Written by scripts/datasheet_table.tcl from signoff run --release
+.. Written by scripts/datasheet_table.tcl from the clean-clone CI run of commit 869ca25 (.ci/run, signoff run on each configuration)
    on 2026-12-23. Do not edit by hand.
 
 kokra
@@ -17,91 +17,91 @@ kokra
    * - mean_error_typical
      - ±2.0 %
      - 20 kHz
-     - 0.03058
+     - 0.049542
      - 
      - 
      - transistors
    * - 
      - 
      - 50 kHz
-     - 0.026716
+     - 0.079471
      - 
      - 
      - transistors
    * - 
      - 
      - 100 kHz
-     - 0.019782
+     - 0.14986
      - 
      - 
      - transistors
    * - mean_error
      - ±2.0 %
      - 20 kHz
-     - 0.03058
-     - 0.056747
-     - 0.012559
+     - 0.049542
+     - 0.076915
+     - 0.033399
      - transistors
    * - 
      - 
      - 50 kHz
-     - 0.026716
-     - 0.051528
-     - 0.010125
+     - 0.079471
+     - 0.10763
+     - 0.064404
      - transistors
    * - 
      - 
      - 100 kHz
-     - 0.019782
-     - 0.038533
-     - 0.005937
+     - 0.14986
+     - 0.1861
+     - 0.13775
      - transistors
    * - mean_error_stretch
      - ±1.0 % (stretch)
      - 20 kHz
-     - 0.03058
-     - 0.056747
-     - 0.012559
+     - 0.049542
+     - 0.076915
+     - 0.033399
      - transistors
    * - 
      - 
      - 50 kHz
-     - 0.026716
-     - 0.051528
-     - 0.010125
+     - 0.079471
+     - 0.10763
+     - 0.064404
      - transistors
    * - 
      - 
      - 100 kHz
-     - 0.019782
-     - 0.038533
-     - 0.005937
+     - 0.14986
+     - 0.1861
+     - 0.13775
      - transistors
    * - mean_error_mismatch
      - ±2.0 %
      - 50 kHz
-     - 0.02097 ± 0.3296
-     - 0.045839 ± 0.33421
-     - 0.0040588 ± 0.32729
+     - 0.098077 ± 0.33835
+     - 0.12741 ± 0.33857
+     - 0.083408 ± 0.33807
      - transistors
    * - mean_error_mismatch_stretch
      - ±1.0 % (stretch)
      - 50 kHz
-     - 0.02097 ± 0.3296
-     - 0.045839 ± 0.33421
-     - 0.0040588 ± 0.32729
+     - 0.098077 ± 0.33835
+     - 0.12741 ± 0.33857
+     - 0.083408 ± 0.33807
      - transistors
    * - linearity
      - at most 0.5 %
      - 
-     - 0.0055
-     - 0.0046
-     - 0.0095
+     - 0.0068
+     - 0.0068
+     - 0.0091
      - transistors
    * - zero_input
      - at most 40.0 mV
      - 
-     - 9.1647 ± 8.1951
+     - 6.1025 ± 9.879
      - 
      - 
      - transistors
@@ -109,43 +109,43 @@ kokra
      - at least 2.55 V
      - 0.65 V, 20 kHz
      - 
-     - 2.6005
+     - 2.601
      - 
      - transistors
    * - swing_floor
      - at most 0.1 V
      - 0.65 V, 20 kHz
      - 
-     - 0.034949
+     - 0.051693
      - 
      - transistors
    * - swing_mean_error
      - ±2.0 %
      - 0.65 V, 20 kHz
      - 
-     - 0.039582
+     - 0.061551
      - 
      - transistors
    * - comparator_delay
      - at most 50.0 ns
      - 
-     - 12.009
-     - 11.844
-     - 12.527
+     - 25.38
+     - 26.705
+     - 24.306
      - transistors
    * - shifter_phase_margin
      - at least 55.0 deg
      - 
-     - 80.64
-     - 85.67
-     - 74.81
+     - 65.86
+     - 72.4
+     - 59.32
      - transistors
    * - gain_phase_margin
      - at least 55.0 deg
      - 
-     - 68.14
-     - 72.34
-     - 63.37
+     - 66.64
+     - 70.95
+     - 61.74
      - transistors
    * - bias_startup
      - at least 5.0 uA
@@ -164,37 +164,37 @@ kokra
    * - power
      - at most 5.0 mW
      - 20 kHz
-     - 2.7595
+     - 3.1838
      - 
      - 
      - transistors
    * - 
      - 
      - 50 kHz
-     - 2.7606
+     - 3.1858
      - 
      - 
      - transistors
    * - 
      - 
      - 100 kHz
-     - 2.7635
+     - 3.1905
      - 
      - 
      - transistors
    * - model_agreement
      - at most 0.3 %
      - 
-     - 0.0345
-     - 0.0385
-     - 0.0143
+     - 0.0602
+     - 0.0771
+     - 0.0686
      - model fit
    * - shifter_gain_error
      - ±0.3 %
      - 
-     - 0.0014667
-     - 0.029225
-     - -0.019217
+     - 0.010883
+     - 0.042271
+     - -0.0092167
      - transistors
    * - shifter_full_steering
      - at least 1.8 V
@@ -206,44 +206,44 @@ kokra
    * - shifter_residue
      - ±1.8 mV
      - 
-     - 0.10953 ± 0.59728
-     - 0.10252 ± 0.60877
-     - 0.17975 ± 0.58769
+     - 0.03533 ± 0.4209
+     - 0.0322 ± 0.4253
+     - 0.10033 ± 0.41565
      - transistors
    * - body_range
      - ±2.0 %
      - 0.04 V, 0.1 nF, 50 kHz, 50 ohm
-     - 0.15266
-     - 0.090412
-     - 0.40936
+     - 0.28424
+     - 0.27077
+     - 0.52114
      - transistors
    * - 
      - 
      - 0.04 V, 0.1 nF, 50 kHz, 820 ohm
-     - 0.15318
-     - 0.088036
-     - 0.41345
+     - 0.28411
+     - 0.27068
+     - 0.52104
      - transistors
    * - 
      - 
      - 0.04 V, 1 nF, 50 kHz, 50 ohm
-     - 0.15594
-     - 0.092727
-     - 0.40995
+     - 0.28456
+     - 0.26978
+     - 0.52027
      - transistors
    * - 
      - 
      - 0.04 V, 1 nF, 50 kHz, 820 ohm
-     - 0.16478
-     - 0.10377
-     - 0.41712
+     - 0.28416
+     - 0.27126
+     - 0.52136
      - transistors
    * - comparator_edge
      - at most 5.0 ns
      - 
-     - 1.6261
-     - 1.7852
-     - 1.5766
+     - 0.993
+     - 1.217
+     - 0.881
      - transistors
    * - opamp_gain
      - at least 70.0 dB
@@ -269,10 +269,45 @@ kokra
    * - shifter_bandwidth
      - at least 2.0 MHz
      - 
-     - 3.098
-     - 2.366
-     - 4.234
+     - 3.748
+     - 2.484
+     - 5.437
      - model fit
+   * - body_range_mismatch
+     - ±2.0 %
+     - 0.04 V, 1 nF, 50 kHz, 50 ohm
+     - 0.33951 ± 0.92833
+     - 0.32731 ± 0.94474
+     - 0.57998 ± 0.90433
+     - transistors
+   * - body_range_mismatch_stretch
+     - ±1.0 % (stretch)
+     - 0.04 V, 1 nF, 50 kHz, 50 ohm
+     - 0.33951 ± 0.92833
+     - 0.32731 ± 0.94474
+     - 0.57998 ± 0.90433
+     - transistors
+   * - comparator_offset
+     - ±2.1 mV
+     - 
+     - 0.0023797 ± 1.2445
+     - 0.0071502 ± 1.1567
+     - -0.0067516 ± 1.4071
+     - transistors
+   * - exchange_path
+     - at most 20.0 %
+     - 0.025 V, 1 nF, 20 kHz, 50 ohm
+     - 4.933
+     - 4.9185
+     - 5.3201
+     - transistors
+   * - exchange_skew
+     - at most 20.0 %
+     - 
+     - 5.7955
+     - 6.2907
+     - 5.3605
+     - transistors
 
 Fitted model parameters
 ~~~~~~~~~~~~~~~~~~~~~~~
@@ -289,49 +324,49 @@ Fitted model parameters
      - 1.999703
      - 1.999659
    * - fit_fg_mhz
-     - 7.295
-     - 5.893
-     - 9.207
+     - 7.436
+     - 5.992
+     - 9.406
    * - fit_vc_mv
-     - -0.2492
-     - -0.1293
-     - -0.4035
+     - -0.0052
+     - -0.0024
+     - -0.0091
    * - fit_wc_uv
-     - 1.103
-     - 0.692
-     - 2.029
+     - 0.034
+     - 0.027
+     - 0.050
    * - fit_tc_ns
-     - 14.784
-     - 16.708
-     - 13.007
+     - 36.238
+     - 37.323
+     - 34.712
    * - fit_gls
-     - 2.000121
-     - 2.000724
-     - 1.999662
+     - 2.000343
+     - 2.000997
+     - 1.999897
    * - fit_vosa_mv
-     - 0.0977
-     - 0.0733
-     - 0.1839
+     - 0.0755
+     - 0.0530
+     - 0.1577
    * - fit_vosb_mv
-     - 0.0977
-     - 0.0733
-     - 0.1839
+     - 0.0755
+     - 0.0526
+     - 0.1577
    * - fit_floor_mv
-     - 2.052
+     - 2.053
      - 1.827
      - 2.445
    * - fit_knee_mv
-     - 0.904
-     - 0.293
-     - 3.525
+     - 0.716
+     - 0.089
+     - 3.389
    * - fit_fls_mhz
-     - 3.098
-     - 2.366
-     - 4.234
+     - 3.748
+     - 2.484
+     - 5.437
    * - agreement_pct
-     - 0.0345
-     - 0.0385
-     - 0.0143
+     - 0.0602
+     - 0.0771
+     - 0.0686
 
 level_shifter
 ~~~~~~~~~~~~~
@@ -349,8 +384,8 @@ level_shifter
    * - shifter_gain_error
      - ±0.3 %
      - 
-     - -0.0001375
-     - 0.042404
-     - -0.031183
+     - 0.0090792
+     - 0.0585
+     - -0.0197
      - extracted, alone
 

@@ -194,7 +194,8 @@ reported these cases.
    * - B2
      - If only the signal pair were enlarged, the two pairs' Gm would differ by about 2 %.
      - Would block the mean-error rows.
-     - All four input devices are 800 um by 2 um.
+     - All four input devices are 800 um by 2 um (800 um by 4 um since the small-signal changes
+       below).
      - Row shifter_gain_error at every corner; level_shifter.toml's own row on the extracted
        cell.
    * - B3
@@ -221,8 +222,9 @@ Findings on the released channel
 
 A design review of the released channel ran it where the specification's body range takes it and
 read the sheets as a designer would (findings M3, E1, E2, E3 and S1 of the plan's review). The
-figures below are from ``signoff run signoff/kokra.toml`` on a clean clone (extracted level
-shifter, the other cells schematics with wire loads) unless a row names another run.
+figures below are from ``signoff run signoff/kokra.toml`` in the clean-clone CI run of commit
+869ca25 (extracted level shifter, the other cells schematics with wire loads) unless a row names
+another run.
 
 .. list-table::
    :header-rows: 1
@@ -242,7 +244,7 @@ shifter, the other cells schematics with wire loads) unless a row names another 
      - A two-stage preamplifier ahead of the comparator (``cells/comparator.sch``) and, for the
        level shifter's share, input devices of 800 um by 4 um and NMOS cascodes of 80 um by
        8 um (``doc/offset_split.rst``).
-     - Row comparator_offset, ±2.1 mV at three sigma over 30 seeds at every corner: -1.18/+1.10 mV typical, -1.10/+1.05 mV slow, -1.33/+1.20 mV fast. The swap offset in the channel at 40 mV spans -0.69 to +0.71 mV over the 30 seeds at typical (sigma 0.36 mV), -0.61 to +0.71 mV at slow and -0.82 to +0.72 mV at fast.
+     - Row comparator_offset, ±2.1 mV at three sigma over 30 seeds at every corner: -1.24/+1.25 mV typical, -1.15/+1.16 mV slow, -1.41/+1.40 mV fast. The swap offset in the channel at 40 mV spans -0.87 to +0.60 mV over the 30 seeds at typical (sigma 0.35 mV), -0.81 to +0.61 mV at slow and -0.99 to +0.58 mV at fast.
        rectify prints swap_rise_mv, swap_fall_mv and swap_offset_mv at the sel edges of the
        measured periods.
    * - E1
@@ -254,15 +256,15 @@ shifter, the other cells schematics with wire loads) unless a row names another 
        state turns off only once the other conducts, whatever the skew. Balanced comparator
        output inverters (``doc/notes/exchange_skew.rst``).
      - Row exchange_path (channel at 25 mV, 20 kHz, every corner, 20 % of a drain's room at
-       most): 4.9 % typical, 4.9 % slow, 5.3 % fast; the released drivers gave 100 % (fold loads) at typical. Row
-       exchange_skew (4 ns of skew both ways): 5.8, 6.3 and 5.4 %. Fault exchange_interlock_own is caught
-       by exchange_skew.
+       most): 4.9 % typical, 4.9 % slow, 5.3 % fast. The released drivers gave 100 % (fold
+       loads) at typical. Row exchange_skew (4 ns of skew both ways): 5.8, 6.3 and 5.4 %. The
+       fault exchange_interlock_own is caught by exchange_skew (62 to 81 %).
    * - E2
      - At 40 mV peak (50 ohm, 1 nF, 800 uA) over 30 seeds the mean error reached -3.87/+2.51 %
        (typical), -4.07/+2.52 % (slow) and -3.66/+2.84 % (fast) against ±2 %.
      - Misses the specification's accuracy inside its own body range.
      - As M3.
-     - Row body_range_mismatch (binding, ±2 %): -0.58/+1.27 % typical, -0.62/+1.28 % slow, -0.32/+1.49 % fast. Stretch ±1 %: missed at every corner by the same figures, printed and gating nothing.
+     - Row body_range_mismatch (binding, ±2 %): -0.59/+1.27 % typical, -0.62/+1.27 % slow, -0.32/+1.48 % fast. Stretch ±1 %: missed at every corner by the same figures, printed and gating nothing.
    * - E3
      - The edge bench judged overlap at vdd/2, only at 0.5 V and 100 kHz, and never looked at
        the feedback gate switches. The comparator bench measured skew on a 10 mV step.
@@ -302,7 +304,7 @@ reported five cases.
      - None needed: the inverters after the decision stage add enough gain that the select lines
        stay at the rails even at nominal, where the second stage rests at 1.07 V.
      - zero_input prints select_rail_mv, the furthest either line comes from its rail over the
-       window: 6e-5 mV at most over the 30 seeds at typical.
+       window: 4e-5 mV at most over the 30 seeds at typical.
    * - C2
      - The new rows add about 35 CPU-minutes, past the 30-minute aim of CI.
      - The CI aim.

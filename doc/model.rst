@@ -56,11 +56,11 @@ header and netlist, with the level shifter's extracted layout:
 The gain is the slope over the whole range, but the offset is taken below 0.1 V, where it
 weighs most against the signal. The level shifter's transfer bows by about 0.2 mV
 input-referred over its range (``doc/notes/shifter_fit.rst``), which the model leaves out. In
-the release run of 2026-12-23 the model's mean output at full scale and 50 kHz lay 0.034 %
-(typical), 0.039 % (slow) and 0.014 % (fast) of the full-scale mean from the transistors'. At 5 %
-of full scale the model's error (``doc/records/linearity.rst``) is 0.32, 0.26 and 0.70 % of the
-reading, where the transistor channel's linearity bench in the same run gives 0.21, 0.19 and
-0.86 %, a difference of 0.008 % of the full-scale mean at most.
+the clean-clone CI run of commit 869ca25 the model's mean output at full scale and 50 kHz lay
+0.060 % (typical), 0.077 % (slow) and 0.069 % (fast) of the full-scale mean from the
+transistors'. At 5 % of full scale the model's error (``doc/records/linearity.rst``) is 0.26,
+0.21 and 0.63 % of the reading, where the transistor channel's linearity bench in the same run
+gives 0.42, 0.35 and 1.03 %, a difference of 0.020 % of the full-scale mean at most.
 
 The bench then runs the transistor channel and the model on the rectify stimulus at 0.5 V peak
 and 50 kHz and prints agreement_pct, the absolute difference of their mean outputs in % of the

@@ -140,7 +140,7 @@ comparator and the level shifter's input devices still at 800 um by 2 um and its
 The comparator no longer counts, and the level shifter's share comes from the parts that the
 exchange leaves alone: the input devices of the signal pair and the NMOS cascodes. Their areas
 were therefore doubled and quadrupled (800 um by 4 um and 80 um by 8 um). On the extracted level
-shifter the row body_range_mismatch then holds -0.58/+1.27 % at typical, -0.62/+1.28 % at slow
-and -0.32/+1.49 % at fast against ±2 %. The stretch of ±1 % is missed at every corner. Its
+shifter the row body_range_mismatch then holds -0.59/+1.27 % at typical, -0.62/+1.27 % at slow
+and -0.32/+1.48 % at fast against ±2 % (clean-clone CI run of commit 869ca25). The stretch of ±1 % is missed at every corner. Its
 spread would have to fall by a third at typical and slow, about twice the present area of both
-groups, and at fast the mean alone is 0.59 %, which a smaller spread does not remove.
+groups, and at fast the mean alone is 0.58 %, which a smaller spread does not remove.

@@ -8,9 +8,9 @@ The linearity is the largest distance of the mean output from its best-fit line 
 =======  ==========  ==========  ===========
 Corner   20 kHz (%)  50 kHz (%)  100 kHz (%)
 =======  ==========  ==========  ===========
-typical  0.0008      0.0008      0.0015
-slow     0.0004      0.0007      0.0018
-fast     0.0049      0.0047      0.0048
+typical  0.0007      0.0008      0.0007
+slow     0.0004      0.0006      0.0008
+fast     0.0046      0.0046      0.0046
 =======  ==========  ==========  ===========
 
 Mean-output error (%) at each amplitude:
@@ -18,44 +18,44 @@ Mean-output error (%) at each amplitude:
 ================  ==============  ==============  ===============  ===========  ===========  ============  ===========  ===========  ============
 Amplitude (% FS)  typical 20 kHz  typical 50 kHz  typical 100 kHz  slow 20 kHz  slow 50 kHz  slow 100 kHz  fast 20 kHz  fast 50 kHz  fast 100 kHz
 ================  ==============  ==============  ===============  ===========  ===========  ============  ===========  ===========  ============
-5.0               0.3252          0.3231          0.3126           0.2664       0.2623       0.2472        0.7031       0.7007       0.6941
-7.4               0.2087          0.2054          0.1977           0.1822       0.1778       0.1625        0.4265       0.4248       0.4177
-9.9               0.1523          0.1486          0.1397           0.1416       0.1365       0.1220        0.2992       0.2965       0.2902
-12.3              0.1193          0.1164          0.1059           0.1169       0.1117       0.0958        0.2262       0.2251       0.2169
-14.7              0.0968          0.0944          0.0831           0.1000       0.0967       0.0793        0.1792       0.1779       0.1711
-17.2              0.0813          0.0790          0.0684           0.0884       0.0851       0.0688        0.1468       0.1446       0.1388
-19.6              0.0695          0.0670          0.0544           0.0801       0.0757       0.0588        0.1231       0.1206       0.1136
-22.1              0.0608          0.0575          0.0481           0.0731       0.0678       0.0521        0.1047       0.1031       0.0951
-24.5              0.0536          0.0511          0.0385           0.0683       0.0632       0.0469        0.0900       0.0887       0.0803
-26.9              0.0473          0.0447          0.0331           0.0635       0.0583       0.0420        0.0785       0.0759       0.0684
-29.4              0.0422          0.0389          0.0270           0.0602       0.0560       0.0374        0.0688       0.0658       0.0591
-31.8              0.0380          0.0348          0.0242           0.0576       0.0509       0.0346        0.0603       0.0573       0.0509
-34.2              0.0351          0.0307          0.0204           0.0544       0.0486       0.0335        0.0532       0.0509       0.0431
-36.7              0.0313          0.0281          0.0184           0.0516       0.0475       0.0289        0.0469       0.0450       0.0388
-39.1              0.0289          0.0257          0.0143           0.0494       0.0442       0.0271        0.0416       0.0396       0.0337
-41.5              0.0266          0.0227          0.0117           0.0476       0.0444       0.0268        0.0369       0.0359       0.0268
-44.0              0.0246          0.0209          0.0109           0.0462       0.0409       0.0236        0.0338       0.0318       0.0239
-46.4              0.0230          0.0200          0.0090           0.0457       0.0392       0.0228        0.0296       0.0272       0.0195
-48.8              0.0214          0.0178          0.0056           0.0439       0.0391       0.0228        0.0259       0.0243       0.0166
-51.3              0.0194          0.0159          0.0054           0.0429       0.0381       0.0190        0.0231       0.0214       0.0136
-53.7              0.0183          0.0152          0.0037           0.0420       0.0379       0.0186        0.0205       0.0187       0.0107
-56.2              0.0172          0.0138          0.0015           0.0410       0.0365       0.0175        0.0182       0.0164       0.0091
-58.6              0.0160          0.0131          0.0000           0.0401       0.0355       0.0193        0.0158       0.0142       0.0056
-61.0              0.0152          0.0115          -0.0006          0.0394       0.0347       0.0190        0.0136       0.0118       0.0048
-63.5              0.0137          0.0103          -0.0021          0.0390       0.0337       0.0148        0.0120       0.0105       0.0032
-65.9              0.0130          0.0099          -0.0019          0.0373       0.0319       0.0173        0.0100       0.0081       0.0008
-68.3              0.0122          0.0091          -0.0037          0.0372       0.0328       0.0132        0.0090       0.0067       -0.0017
-70.8              0.0111          0.0085          -0.0051          0.0371       0.0323       0.0162        0.0074       0.0051       -0.0027
-73.2              0.0104          0.0074          -0.0038          0.0362       0.0311       0.0158        0.0055       0.0036       -0.0029
-75.6              0.0097          0.0066          -0.0059          0.0350       0.0311       0.0152        0.0045       0.0025       -0.0060
-78.1              0.0096          0.0065          -0.0065          0.0349       0.0302       0.0124        0.0034       0.0012       -0.0068
-80.5              0.0082          0.0045          -0.0053          0.0347       0.0302       0.0115        0.0020       0.0002       -0.0066
-82.9              0.0076          0.0055          -0.0076          0.0337       0.0282       0.0134        0.0015       -0.0023      -0.0095
-85.4              0.0072          0.0037          -0.0086          0.0337       0.0292       0.0123        -0.0007      -0.0017      -0.0096
-87.8              0.0064          0.0036          -0.0070          0.0329       0.0283       0.0131        -0.0011      -0.0045      -0.0109
-90.3              0.0061          0.0023          -0.0097          0.0329       0.0277       0.0115        -0.0021      -0.0045      -0.0111
-92.7              0.0059          0.0022          -0.0100          0.0329       0.0269       0.0119        -0.0024      -0.0047      -0.0132
-95.1              0.0059          0.0025          -0.0083          0.0324       0.0279       0.0114        -0.0036      -0.0068      -0.0134
-97.6              0.0048          0.0011          -0.0095          0.0314       0.0264       0.0116        -0.0045      -0.0066      -0.0135
-100.0             0.0049          0.0013          -0.0116          0.0316       0.0262       0.0115        -0.0052      -0.0077      -0.0143
+5.0               0.2645          0.2592          0.2344           0.2158       0.2097       0.1808        0.6299       0.6259       0.6068
+7.4               0.1726          0.1663          0.1400           0.1532       0.1451       0.1142        0.3812       0.3765       0.3554
+9.9               0.1274          0.1209          0.0928           0.1224       0.1152       0.0820        0.2689       0.2629       0.2405
+12.3              0.1016          0.0952          0.0660           0.1043       0.0966       0.0631        0.2045       0.1991       0.1754
+14.7              0.0841          0.0776          0.0482           0.0924       0.0836       0.0506        0.1632       0.1575       0.1336
+17.2              0.0720          0.0644          0.0357           0.0835       0.0751       0.0425        0.1348       0.1288       0.1042
+19.6              0.0628          0.0558          0.0265           0.0778       0.0694       0.0357        0.1135       0.1075       0.0825
+22.1              0.0558          0.0480          0.0182           0.0727       0.0640       0.0306        0.0977       0.0913       0.0663
+24.5              0.0502          0.0423          0.0130           0.0691       0.0604       0.0266        0.0849       0.0783       0.0529
+26.9              0.0455          0.0375          0.0079           0.0651       0.0566       0.0220        0.0744       0.0684       0.0426
+29.4              0.0416          0.0337          0.0044           0.0627       0.0537       0.0195        0.0658       0.0596       0.0333
+31.8              0.0385          0.0306          0.0002           0.0603       0.0509       0.0175        0.0583       0.0524       0.0259
+34.2              0.0351          0.0275          -0.0030          0.0590       0.0489       0.0158        0.0523       0.0464       0.0197
+36.7              0.0338          0.0251          -0.0041          0.0574       0.0482       0.0129        0.0478       0.0413       0.0146
+39.1              0.0313          0.0233          -0.0070          0.0552       0.0458       0.0127        0.0426       0.0364       0.0094
+41.5              0.0291          0.0216          -0.0087          0.0541       0.0452       0.0117        0.0389       0.0323       0.0053
+44.0              0.0280          0.0193          -0.0098          0.0534       0.0441       0.0104        0.0355       0.0286       0.0020
+46.4              0.0259          0.0179          -0.0115          0.0521       0.0430       0.0078        0.0321       0.0254       -0.0012
+48.8              0.0249          0.0174          -0.0132          0.0505       0.0423       0.0082        0.0291       0.0224       -0.0047
+51.3              0.0236          0.0158          -0.0142          0.0498       0.0420       0.0072        0.0265       0.0195       -0.0075
+53.7              0.0227          0.0146          -0.0156          0.0497       0.0401       0.0066        0.0244       0.0175       -0.0088
+56.2              0.0220          0.0136          -0.0166          0.0488       0.0394       0.0062        0.0224       0.0152       -0.0116
+58.6              0.0209          0.0129          -0.0172          0.0480       0.0398       0.0048        0.0204       0.0138       -0.0134
+61.0              0.0202          0.0121          -0.0180          0.0470       0.0378       0.0042        0.0183       0.0116       -0.0148
+63.5              0.0193          0.0113          -0.0188          0.0473       0.0382       0.0042        0.0168       0.0103       -0.0166
+65.9              0.0184          0.0110          -0.0195          0.0465       0.0379       0.0038        0.0155       0.0082       -0.0182
+68.3              0.0178          0.0100          -0.0213          0.0460       0.0372       0.0031        0.0139       0.0066       -0.0194
+70.8              0.0170          0.0093          -0.0208          0.0452       0.0364       0.0032        0.0125       0.0055       -0.0212
+73.2              0.0166          0.0082          -0.0220          0.0452       0.0357       0.0026        0.0117       0.0043       -0.0226
+75.6              0.0162          0.0086          -0.0227          0.0450       0.0360       0.0022        0.0100       0.0030       -0.0235
+78.1              0.0157          0.0075          -0.0231          0.0447       0.0360       0.0018        0.0089       0.0023       -0.0244
+80.5              0.0150          0.0070          -0.0234          0.0447       0.0359       0.0012        0.0078       0.0016       -0.0261
+82.9              0.0146          0.0074          -0.0244          0.0439       0.0356       0.0015        0.0068       -0.0004      -0.0269
+85.4              0.0140          0.0063          -0.0248          0.0436       0.0342       0.0013        0.0063       -0.0011      -0.0274
+87.8              0.0138          0.0057          -0.0249          0.0431       0.0343       0.0007        0.0050       -0.0016      -0.0290
+90.3              0.0139          0.0061          -0.0252          0.0430       0.0341       0.0005        0.0047       -0.0016      -0.0289
+92.7              0.0130          0.0049          -0.0253          0.0425       0.0344       0.0003        0.0039       -0.0034      -0.0305
+95.1              0.0129          0.0054          -0.0264          0.0426       0.0339       -0.0013       0.0026       -0.0040      -0.0307
+97.6              0.0121          0.0042          -0.0264          0.0427       0.0340       -0.0014       0.0026       -0.0045      -0.0317
+100.0             0.0124          0.0044          -0.0267          0.0419       0.0331       -0.0013       0.0019       -0.0055      -0.0325
 ================  ==============  ==============  ===============  ===========  ===========  ============  ===========  ===========  ============

@@ -33,34 +33,34 @@ as in the channel, gives 1.000 to 1.009 times 4kTR at 50 kHz at every corner.
      - Gain at 1 kHz
    * - typical (tt, 3.3 V, 27 C)
      - sel high
-     - 103.5
-     - 22.78
-     - 4.0008
+     - 104.3
+     - 22.96
+     - 4.0012
    * - typical (tt, 3.3 V, 27 C)
      - sel low
-     - 103.5
-     - 22.78
-     - -4.0008
+     - 104.3
+     - 22.96
+     - -4.0012
    * - slow (ss, 3 V, 0 C, res wcs, cap wcs, hbt wcs)
      - sel high
-     - 103.0
-     - 20.13
-     - 4.0020
+     - 103.8
+     - 20.34
+     - 4.0023
    * - slow (ss, 3 V, 0 C, res wcs, cap wcs, hbt wcs)
      - sel low
-     - 103.0
-     - 20.13
-     - -4.0020
+     - 103.8
+     - 20.34
+     - -4.0023
    * - fast (ff, 3.6 V, 70 C, res bcs, cap bcs, hbt bcs)
      - sel high
-     - 105.8
-     - 27.44
-     - 3.9998
+     - 106.8
+     - 27.68
+     - 4.0003
    * - fast (ff, 3.6 V, 70 C, res bcs, cap bcs, hbt bcs)
      - sel low
-     - 105.8
-     - 27.44
-     - -3.9998
+     - 106.8
+     - 27.68
+     - -4.0003
 
 Resistor check, noise power of a lone strip over 4kTR at 50 kHz:
 
