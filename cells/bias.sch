@@ -164,4 +164,4 @@ T {pulls st low once nbias is up} 620 120 0 0 0.2 0.2 {}
 T {start-up: kicks the loop off zero} 380 -200 0 0 0.2 0.2 {}
 T {wire load, nbias runs
 to every sink} 840 80 0 0 0.2 0.2 {}
-T {wire load, pbias runs to every sink} -60 -60 0 1 0.2 0.2 {}
+T {wire load, pbias to MP1, MP2 and MS3} -60 -60 0 1 0.2 0.2 {}

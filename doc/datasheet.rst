@@ -77,7 +77,7 @@ Operating conditions
 Electrical characteristics
 --------------------------
 
-Every figure below is from the clean-clone CI run of commit 869ca25 on 2026-12-23 (``.ci/run``,
+Every figure below is from the clean-clone CI run of commit 8dd92db on 2026-12-23 (``.ci/run``,
 which runs ``signoff run`` on ``signoff/kokra.toml`` and ``signoff/level_shifter.toml`` and ended
 SIGNOFF PASS on both). The
 corners are typical (tt, 3.3 V, 27 C), slow (ss, 3.0 V, 0 C, slow resistors, capacitors and
@@ -148,7 +148,7 @@ Mean-output error against frequency, model at each corner's fit.
 .. image:: plots/seeds.png
 
 Mean-output error at 50 kHz over the 30 mismatch seeds at each corner, transistors, from the
-clean-clone CI run of commit 869ca25.
+clean-clone CI run of commit 8dd92db.
 
 .. image:: plots/level_shifter.png
 

@@ -1,4 +1,4 @@
-.. Written by scripts/datasheet_table.tcl from the clean-clone CI run of commit 869ca25 (.ci/run, signoff run on each configuration)
+.. Written by scripts/datasheet_table.tcl from the clean-clone CI run of commit 8dd92db (.ci/run, signoff run on each configuration)
    on 2026-12-23. Do not edit by hand.
 
 kokra

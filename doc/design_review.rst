@@ -223,7 +223,7 @@ Findings on the released channel
 A design review of the released channel ran it where the specification's body range takes it and
 read the sheets as a designer would (findings M3, E1, E2, E3 and S1 of the plan's review). The
 figures below are from ``signoff run signoff/kokra.toml`` in the clean-clone CI run of commit
-869ca25 (extracted level shifter, the other cells schematics with wire loads) unless a row names
+8dd92db (extracted level shifter, the other cells schematics with wire loads) unless a row names
 another run.
 
 .. list-table::

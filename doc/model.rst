@@ -56,7 +56,7 @@ header and netlist, with the level shifter's extracted layout:
 The gain is the slope over the whole range, but the offset is taken below 0.1 V, where it
 weighs most against the signal. The level shifter's transfer bows by about 0.2 mV
 input-referred over its range (``doc/notes/shifter_fit.rst``), which the model leaves out. In
-the clean-clone CI run of commit 869ca25 the model's mean output at full scale and 50 kHz lay
+the clean-clone CI run of commit 8dd92db the model's mean output at full scale and 50 kHz lay
 0.060 % (typical), 0.077 % (slow) and 0.069 % (fast) of the full-scale mean from the
 transistors'. At 5 % of full scale the model's error (``doc/records/linearity.rst``) is 0.26,
 0.21 and 0.63 % of the reading, where the transistor channel's linearity bench in the same run

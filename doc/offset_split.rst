@@ -141,6 +141,41 @@ The comparator no longer counts, and the level shifter's share comes from the pa
 exchange leaves alone: the input devices of the signal pair and the NMOS cascodes. Their areas
 were therefore doubled and quadrupled (800 um by 4 um and 80 um by 8 um). On the extracted level
 shifter the row body_range_mismatch then holds -0.59/+1.27 % at typical, -0.62/+1.27 % at slow
-and -0.32/+1.48 % at fast against ±2 % (clean-clone CI run of commit 869ca25). The stretch of ±1 % is missed at every corner. Its
-spread would have to fall by a third at typical and slow, about twice the present area of both
-groups, and at fast the mean alone is 0.58 %, which a smaller spread does not remove.
+and -0.32/+1.48 % at fast against ±2 % (clean-clone CI run of commit 8dd92db). The stretch of
+±1 % is missed at every corner. Its spread would have to fall by a third at typical and slow,
+about twice the present area of both groups, and at fast the mean alone is 0.58 %, which a
+smaller spread does not remove.
+
+The same split on the present design (``make offset-split-small`` of commit 8dd92db, schematic,
+typical), in %:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Group
+     - Mean error
+     - Mean less and plus three sigma
+   * - comparator
+     - 0.32 ± 0.02
+     - 0.25 to 0.39
+   * - front
+     - 0.33 ± 0.03
+     - 0.24 to 0.41
+   * - level shifter
+     - 0.29 ± 0.37
+     - -0.82 to 1.41
+   * - its input devices
+     - 0.32 ± 0.25
+     - -0.42 to 1.06
+   * - its NMOS cascodes
+     - 0.33 ± 0.12
+     - -0.01 to 0.68
+   * - its fold sinks, tails and loads, each
+     - 0.32 ± 0.02
+     - 0.26 to 0.39
+   * - every group on
+     - 0.39 ± 0.35
+     - -0.66 to 1.44
+
+The input devices' share fell from 0.39 to 0.25 % and the cascodes' from 0.25 to 0.12 %, as
+their areas predict. The input devices of the signal pair now set most of what is left.

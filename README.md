@@ -26,15 +26,15 @@ sg13_hv devices, rppd resistors and cap_cmim capacitors.
 
 ## Results
 
-Every figure below is from the clean-clone CI run of commit 869ca25 on 2026-12-23 (`.ci/run`
+Every figure below is from the clean-clone CI run of commit 8dd92db on 2026-12-23 (`.ci/run`
 with an empty HOME, `signoff run` on `signoff/kokra.toml` and `signoff/level_shifter.toml`),
-which ended SIGNOFF PASS on both. The level shifter is its extracted layout (capacitance only)
-in every row. The other cells are schematics with estimated wire loads. model_agreement compares
-the Verilog-A model, fitted at each corner from those blocks, with the transistors. The limits
-are the specification's, except the project rows after model_agreement, which hold the block
-targets that the channel rows rest on. Where a row runs several conditions, the worst is given.
-Mismatch rows give mean less and plus three sigma over seeds 1 to 30. The datasheet
-(`doc/datasheet.rst`) has every condition of every row.
+which ended SIGNOFF PASS on both; the run of 869ca25 before it gave the same figures. The level
+shifter is its extracted layout (capacitance only) in every row. The other cells are schematics
+with estimated wire loads. model_agreement compares the Verilog-A model, fitted at each corner
+from those blocks, with the transistors. The limits are the specification's, except the project
+rows after model_agreement, which hold the block targets that the channel rows rest on. Where a
+row runs several conditions, the worst is given. Mismatch rows give mean less and plus three
+sigma over seeds 1 to 30. The datasheet (`doc/datasheet.rst`) has every condition of every row.
 
 | Row | Bench figure | Limit | Typical | Slow | Fast |
 |---|---|---|---|---|---|
@@ -248,8 +248,8 @@ corner and compares it with the transistors at full scale and 50 kHz (`doc/model
 
 ## CI time
 
-A whole `.ci/run` on a clean clone with an empty HOME (commit 869ca25, 2026-12-23) took 23
-minutes 53 seconds of wall time on 8 cores and 163 minutes of CPU, nearly all of it ngspice.
+A whole `.ci/run` on a clean clone with an empty HOME (commit 8dd92db, 2026-12-23) took 23
+minutes 51 seconds of wall time on 8 cores and 162 minutes of CPU, nearly all of it ngspice.
 The 205 rectify runs take 106 CPU-minutes, 180 of them the mismatch seeds of the two seeded rows
 at 0.5 V and at 40 mV. The 90 seeds each of comparator_offset and shifter_residue and the 30 of
 zero_input take most of the rest, and the five faults about 4 minutes of wall time. The runs are
