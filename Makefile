@@ -7,7 +7,7 @@ CELLS := opamp comparator swap_mux level_shifter bias
 CONFIG := signoff/kokra.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlist layout model run test check clean offset-split offset-split-small crossings edges noise pictures
+.PHONY: all netlist layout latchup model run test check clean offset-split offset-split-small crossings edges noise pictures
 .PHONY: records records-fit records-linearity records-frequency records-body datasheet-table
 .PHONY: plots plots-gnuplot plots-waveforms plots-layout plots-linearity plots-frequency plots-seeds
 
@@ -63,6 +63,18 @@ layout:
 	    || { echo "no level_shifter.gds (build/layout/magic.log)"; exit 1; }
 	@echo "drawn: level_shifter"
 
+# LATCH-UP
+# The kit's LU.b held for every part of each N+ region of the drawn level shifter. The kit's
+# deck passes a whole region once any part of it is within reach of a tie (layout/latchup.drc).
+latchup:
+	@test -s build/layout/level_shifter.gds || { echo "no build/layout/level_shifter.gds: run make layout"; exit 1; }
+	@mkdir -p build/latchup build/xhome
+	@HOME=$(CURDIR)/build/xhome klayout -b -r layout/latchup.drc \
+	    -rd input=$(CURDIR)/build/layout/level_shifter.gds \
+	    -rd report=$(CURDIR)/build/latchup/level_shifter.lyrdb > build/latchup/klayout.log 2>&1; \
+	status=$$?; cat build/latchup/klayout.log; \
+	[ $$status -eq 0 ] || { echo "latch-up check failed (build/latchup/level_shifter.lyrdb)"; exit 1; }
+
 # VERILOG-A MODEL
 model:
 	@mkdir -p build/model
@@ -82,7 +94,7 @@ test:
 	tclsh tests/all.tcl
 
 # Every configuration is run whole, and the first one to fail fails the target.
-check: netlist layout model test
+check: netlist layout latchup model test
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 # OFFSET SPLIT

@@ -869,6 +869,21 @@ proc fold_draw_sinks {} {
     foreach index {0 3 6 9 12 15 18 21} {
         fold_stack [fold_unit_x $index] 1.8
     }
+
+    # substrate tie in every gap between units
+    # The ring alone leaves the middle of the 110 um units over 20 um from a tie (LU.b). A
+    # 0.3 um column keeps 0.21 um to both units (Act.b, pSD.d), so the 0.72 um gaps hold it
+    # without moving a unit, and every unit sees the same edges. Each column runs into the
+    # ring at the top, which ties it to vss.
+    set bottom [expr {$y - 54.905}]
+    set top [expr {$fold_plan(array_ring_top) - 0.3}]
+    for {set index 0} {$index < 21} {incr index} {
+        set x [expr {[fold_unit_x $index] + $fold_plan(unit_pitch) / 2.0}]
+        fold_paint hvpsubdiff [expr {$x - 0.15}] $bottom [expr {$x + 0.15}] $top
+        fold_paint hvpsubdiffcont [expr {$x - 0.08}] [expr {$bottom + 0.155}] \
+            [expr {$x + 0.08}] [expr {$top - 0.4}]
+        fold_paint metal1 [expr {$x - 0.08}] [expr {$bottom + 0.055}] [expr {$x + 0.08}] $top
+    }
 }
 
 # NMOS SWITCHES, CASCODES AND BIAS

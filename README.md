@@ -95,12 +95,13 @@ range with the source at 800 uA (-0.040 to +0.349 %). The noise is an estimate f
 ## Use
 
 The kit must be under `PDK_ROOT` (default `/opt/pdk`). The tools are ngspice 45 with OSDI,
-xschem, Magic, OpenVAF, tclsh and GNU make, and `signoff`, the project's sign-off tool, which
+xschem, Magic, KLayout, OpenVAF, tclsh and GNU make, and `signoff`, the project's sign-off tool, which
 must be installed for the checks to run. Only a last line of `SIGNOFF PASS` from `signoff run`
 is signed off. `SIGNOFF OPEN` means that every failing item stands in `signoff/pending`.
 
     make run            # netlists and draws the cells, runs the channel once at typical (about 35 s)
-    make check          # netlists, layout, model, Tcl tests, then signoff run on every configuration
+    make check          # netlists, layout, latch-up check, model, Tcl tests, then signoff run on every configuration
+    make latchup        # LU.b on every part of each N+ region of the drawn level shifter
     make records        # the model's long records at each corner's fit (doc/records/)
     make noise          # .noise estimate in each select state at every corner (doc/records/noise.rst)
     make datasheet-table  # the datasheet's electrical table from the last run of each configuration
@@ -191,9 +192,17 @@ its source, beside the interdigitated Rs strips. The halves have no dummy finger
 of ten 4 um fingers is too wide for the kit's latch-up rule to the ring tie; every half has the
 same edges. The tails and the bias mirror are twenty interdigitated fingers, the
 fold sinks twenty more with their references, and the divider is four unit strips in common
-centroid between two dummies. The exchange switches sit beside the nodes they serve, and the
-exchange drivers' cross lines run between vss shields. The cell passes DRC and LVS in `signoff/level_shifter.toml`, which also holds its gain at every corner on
-the extracted netlist, with the reference current from the bench.
+centroid between two dummies. The fold sink units are 110 um tall, so each of the 21 gaps of
+their array holds a substrate tie column joined to the ring (`doc/notes/sink_ties.rst`). The
+exchange switches sit beside the nodes they serve, and the exchange drivers' cross lines run
+between vss shields. The cell passes DRC and LVS in `signoff/level_shifter.toml`, which also
+holds its gain at every corner on the extracted netlist, with the reference current from the
+bench.
+
+The kit's deck judges its latch-up rule LU.b (every part of N+ Activ outside an n-well within
+20 um of a substrate tie) by whole N+ regions, and passes a region once any part of it is within
+reach. `make latchup`, which `make check` runs, holds the rule for every part of each region
+(`layout/latchup.drc`, KLayout) and fails on any marker. The level shifter has none.
 
 ## Benches
 
@@ -230,13 +239,14 @@ to, in % of its room toward its own rail, and the feedback pair's gates by how w
 | noise, waveforms | outside CI, in `benches/datasheet.toml` |
 | channel | the rectify deck once, for `make run`, in `benches/main.toml` |
 
-Five planted faults (`tests/faults/`) are [[fault]] entries: the bias start-up injector left
+Six planted faults (`tests/faults/`) are [[fault]] entries: the bias start-up injector left
 out, caught by bias_startup at the 1 us ramp; one Rg unit of the gain stage left out, caught by
 mean_error_typical; one Rf strip of the gain stage 10 um short, which moves the model's fitted
 gain to 1.983 and is caught by gain_stage_gain while every channel row passes it; the second
 NAND input of exchange state A wired to its own sense line in the schematic and the layout,
-caught by exchange_skew; and the well tie of one input half left off in the layout, caught by
-LVS in `signoff/level_shifter.toml`.
+caught by exchange_skew; the well tie of one input half left off in the layout, caught by
+LVS in `signoff/level_shifter.toml`; and the sink array drawn without its tie columns, caught
+by `make latchup` in the same configuration.
 The Tcl measurement and fitting code has its own tests (`make test`).
 
 ## Model
