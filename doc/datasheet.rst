@@ -77,7 +77,7 @@ Operating conditions
 Electrical characteristics
 --------------------------
 
-Every figure below is from the clean-clone CI run of commit 8dd92db on 2026-12-23 (``.ci/run``,
+Every figure below is from the clean-clone CI run of commit 8ca9420 on 2026-12-24 (``.ci/run``,
 which runs ``signoff run`` on ``signoff/kokra.toml`` and ``signoff/level_shifter.toml`` and ended
 SIGNOFF PASS on both). The
 corners are typical (tt, 3.3 V, 27 C), slow (ss, 3.0 V, 0 C, slow resistors, capacitors and
@@ -98,8 +98,9 @@ Noise
 -----
 
 ngspice has no periodic noise analysis, so the noise is an estimate from ``.noise`` about each
-static state of the select lines (``make noise``, ``doc/records/noise.rst``), with the schematic
-channel and the extracted level shifter and a noiseless source. Referred to the differential
+static state of the select lines (``make noise`` on commit 8dd92db, before the sink array's tie
+columns, ``doc/records/noise.rst``), with the schematic channel and the extracted level shifter
+and a noiseless source. Referred to the differential
 input, the density at 50 kHz is 104.3 nV/sqrt(Hz) at typical (103.8 at slow, 106.8 at fast),
 the same in both states. Over the filter's bandwidth, as the noise at the filter node from
 100 Hz to 100 MHz over the channel's gain of 4, it is 23.0 uV rms at typical (20.3 at slow,
@@ -112,7 +113,7 @@ Model and long records
 
 The Verilog-A model ``model/channel.va`` (``doc/model.rst``) takes its parameters from the
 blocks at each corner. Its records, made with ``make records`` on 2026-12-23 from the model at
-each corner's fitted parameters, are in ``doc/records/``:
+each corner's fitted parameters of commit 8dd92db, are in ``doc/records/``:
 
 - ``linearity.rst``: 40 amplitudes from 5 to 100 % of full scale at 20, 50 and 100 kHz. The
   linearity is at most 0.0046 % of the full-scale mean against the specification's 0.5 %.

@@ -1,5 +1,5 @@
-.. Written by scripts/datasheet_table.tcl from the clean-clone CI run of commit 8dd92db (.ci/run, signoff run on each configuration)
-   on 2026-12-23. Do not edit by hand.
+.. Written by scripts/datasheet_table.tcl from the clean-clone CI run of commit 8ca9420 (.ci/run, signoff run on each configuration)
+   on 2026-12-24. Do not edit by hand.
 
 kokra
 ~~~~~
@@ -17,91 +17,91 @@ kokra
    * - mean_error_typical
      - ±2.0 %
      - 20 kHz
-     - 0.049542
+     - 0.049611
      - 
      - 
      - transistors
    * - 
      - 
      - 50 kHz
-     - 0.079471
+     - 0.07974
      - 
      - 
      - transistors
    * - 
      - 
      - 100 kHz
-     - 0.14986
+     - 0.15048
      - 
      - 
      - transistors
    * - mean_error
      - ±2.0 %
      - 20 kHz
-     - 0.049542
-     - 0.076915
-     - 0.033399
+     - 0.049611
+     - 0.076954
+     - 0.033536
      - transistors
    * - 
      - 
      - 50 kHz
-     - 0.079471
-     - 0.10763
-     - 0.064404
+     - 0.07974
+     - 0.10791
+     - 0.064508
      - transistors
    * - 
      - 
      - 100 kHz
-     - 0.14986
-     - 0.1861
-     - 0.13775
+     - 0.15048
+     - 0.18714
+     - 0.13859
      - transistors
    * - mean_error_stretch
      - ±1.0 % (stretch)
      - 20 kHz
-     - 0.049542
-     - 0.076915
-     - 0.033399
+     - 0.049611
+     - 0.076954
+     - 0.033536
      - transistors
    * - 
      - 
      - 50 kHz
-     - 0.079471
-     - 0.10763
-     - 0.064404
+     - 0.07974
+     - 0.10791
+     - 0.064508
      - transistors
    * - 
      - 
      - 100 kHz
-     - 0.14986
-     - 0.1861
-     - 0.13775
+     - 0.15048
+     - 0.18714
+     - 0.13859
      - transistors
    * - mean_error_mismatch
      - ±2.0 %
      - 50 kHz
-     - 0.098077 ± 0.33835
-     - 0.12741 ± 0.33857
-     - 0.083408 ± 0.33807
+     - 0.098214 ± 0.33822
+     - 0.12789 ± 0.33886
+     - 0.08366 ± 0.33821
      - transistors
    * - mean_error_mismatch_stretch
      - ±1.0 % (stretch)
      - 50 kHz
-     - 0.098077 ± 0.33835
-     - 0.12741 ± 0.33857
-     - 0.083408 ± 0.33807
+     - 0.098214 ± 0.33822
+     - 0.12789 ± 0.33886
+     - 0.08366 ± 0.33821
      - transistors
    * - linearity
      - at most 0.5 %
      - 
-     - 0.0068
-     - 0.0068
+     - 0.0065
+     - 0.0067
      - 0.0091
      - transistors
    * - zero_input
      - at most 40.0 mV
      - 
-     - 6.1025 ± 9.879
+     - 6.1026 ± 9.8787
      - 
      - 
      - transistors
@@ -116,14 +116,14 @@ kokra
      - at most 0.1 V
      - 0.65 V, 20 kHz
      - 
-     - 0.051693
+     - 0.051845
      - 
      - transistors
    * - swing_mean_error
      - ±2.0 %
      - 0.65 V, 20 kHz
      - 
-     - 0.061551
+     - 0.061616
      - 
      - transistors
    * - comparator_delay
@@ -136,16 +136,16 @@ kokra
    * - shifter_phase_margin
      - at least 55.0 deg
      - 
-     - 65.86
-     - 72.4
-     - 59.32
+     - 65.51
+     - 72.08
+     - 58.97
      - transistors
    * - gain_phase_margin
      - at least 55.0 deg
      - 
      - 66.64
      - 70.95
-     - 61.74
+     - 61.75
      - transistors
    * - bias_startup
      - at least 5.0 uA
@@ -185,9 +185,9 @@ kokra
    * - model_agreement
      - at most 0.3 %
      - 
-     - 0.0602
-     - 0.0771
-     - 0.0686
+     - 0.062
+     - 0.0788
+     - 0.0702
      - model fit
    * - shifter_gain_error
      - ±0.3 %
@@ -213,30 +213,30 @@ kokra
    * - body_range
      - ±2.0 %
      - 0.04 V, 0.1 nF, 50 kHz, 50 ohm
-     - 0.28424
-     - 0.27077
-     - 0.52114
+     - 0.28332
+     - 0.27003
+     - 0.52005
      - transistors
    * - 
      - 
      - 0.04 V, 0.1 nF, 50 kHz, 820 ohm
-     - 0.28411
-     - 0.27068
-     - 0.52104
+     - 0.28379
+     - 0.2697
+     - 0.51997
      - transistors
    * - 
      - 
      - 0.04 V, 1 nF, 50 kHz, 50 ohm
-     - 0.28456
-     - 0.26978
-     - 0.52027
+     - 0.28364
+     - 0.269
+     - 0.52053
      - transistors
    * - 
      - 
      - 0.04 V, 1 nF, 50 kHz, 820 ohm
-     - 0.28416
-     - 0.27126
-     - 0.52136
+     - 0.28422
+     - 0.27002
+     - 0.52024
      - transistors
    * - comparator_edge
      - at most 5.0 ns
@@ -269,44 +269,44 @@ kokra
    * - shifter_bandwidth
      - at least 2.0 MHz
      - 
-     - 3.748
-     - 2.484
-     - 5.437
+     - 3.775
+     - 2.508
+     - 5.411
      - model fit
    * - body_range_mismatch
      - ±2.0 %
      - 0.04 V, 1 nF, 50 kHz, 50 ohm
-     - 0.33951 ± 0.92833
-     - 0.32731 ± 0.94474
-     - 0.57998 ± 0.90433
+     - 0.33858 ± 0.92829
+     - 0.32689 ± 0.94512
+     - 0.57905 ± 0.904
      - transistors
    * - body_range_mismatch_stretch
      - ±1.0 % (stretch)
      - 0.04 V, 1 nF, 50 kHz, 50 ohm
-     - 0.33951 ± 0.92833
-     - 0.32731 ± 0.94474
-     - 0.57998 ± 0.90433
+     - 0.33858 ± 0.92829
+     - 0.32689 ± 0.94512
+     - 0.57905 ± 0.904
      - transistors
    * - comparator_offset
      - ±2.1 mV
      - 
-     - 0.0023797 ± 1.2445
+     - 0.0023731 ± 1.2445
      - 0.0071502 ± 1.1567
-     - -0.0067516 ± 1.4071
+     - -0.0067483 ± 1.4071
      - transistors
    * - exchange_path
      - at most 20.0 %
      - 0.025 V, 1 nF, 20 kHz, 50 ohm
-     - 4.933
-     - 4.9185
-     - 5.3201
+     - 4.9866
+     - 4.9528
+     - 5.3567
      - transistors
    * - exchange_skew
      - at most 20.0 %
      - 
-     - 5.7955
-     - 6.2907
-     - 5.3605
+     - 5.8189
+     - 6.3137
+     - 5.3917
      - transistors
 
 Fitted model parameters
@@ -360,13 +360,13 @@ Fitted model parameters
      - 0.089
      - 3.389
    * - fit_fls_mhz
-     - 3.748
-     - 2.484
-     - 5.437
+     - 3.775
+     - 2.508
+     - 5.411
    * - agreement_pct
-     - 0.0602
-     - 0.0771
-     - 0.0686
+     - 0.0620
+     - 0.0788
+     - 0.0702
 
 level_shifter
 ~~~~~~~~~~~~~

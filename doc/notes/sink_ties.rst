@@ -16,5 +16,5 @@ an N+ region is now over 6 um from a tie.
 
 `make latchup` (`layout/latchup.drc`) holds LU.b for every part of each region, and the
 planted fault sink_ties_missing shows it marking the band. With the columns, the extracted
-level shifter's phase margin at fast is 58.97 deg (shifter_loop, fast, `signoff sim
-signoff/kokra.toml shifter_loop --corner fast`), against 55 deg.
+level shifter's phase margin at fast is 58.97 deg against 55 deg (shifter_phase_margin in the
+clean-clone CI run of commit 8ca9420).

@@ -26,9 +26,9 @@ sg13_hv devices, rppd resistors and cap_cmim capacitors.
 
 ## Results
 
-Every figure below is from the clean-clone CI run of commit 8dd92db on 2026-12-23 (`.ci/run`
+Every figure below is from the clean-clone CI run of commit 8ca9420 on 2026-12-24 (`.ci/run`
 with an empty HOME, `signoff run` on `signoff/kokra.toml` and `signoff/level_shifter.toml`),
-which ended SIGNOFF PASS on both; the run of 869ca25 before it gave the same figures. The level
+which ended SIGNOFF PASS on both. The level
 shifter is its extracted layout (capacitance only) in every row. The other cells are schematics
 with estimated wire loads. model_agreement compares the Verilog-A model, fitted at each corner
 from those blocks, with the transistors. The limits are the specification's, except the project
@@ -39,41 +39,42 @@ sigma over seeds 1 to 30. The datasheet (`doc/datasheet.rst`) has every conditio
 | Row | Bench figure | Limit | Typical | Slow | Fast |
 |---|---|---|---|---|---|
 | mean_error_typical | rectify.mean_error_pct, 0.5 V at 20, 50, 100 kHz | ±2 % | 0.150 % |  |  |
-| mean_error | same | ±2 % | 0.150 % | 0.186 % | 0.138 % |
-| mean_error_stretch | same | ±1 % (stretch) | 0.150 % | 0.186 % | 0.138 % |
-| mean_error_mismatch | rectify.mean_error_pct, 0.5 V at 50 kHz, 30 seeds | ±2 % | -0.240 to 0.436 % | -0.211 to 0.466 % | -0.255 to 0.421 % |
-| mean_error_mismatch_stretch | same | ±1 % (stretch) | -0.240 to 0.436 % | -0.211 to 0.466 % | -0.255 to 0.421 % |
-| linearity | linearity.linearity_pct, 5 to 100 % of full scale | 0.5 % max | 0.0068 % | 0.0068 % | 0.0091 % |
+| mean_error | same | ±2 % | 0.150 % | 0.187 % | 0.139 % |
+| mean_error_stretch | same | ±1 % (stretch) | 0.150 % | 0.187 % | 0.139 % |
+| mean_error_mismatch | rectify.mean_error_pct, 0.5 V at 50 kHz, 30 seeds | ±2 % | -0.240 to 0.436 % | -0.211 to 0.467 % | -0.255 to 0.422 % |
+| mean_error_mismatch_stretch | same | ±1 % (stretch) | -0.240 to 0.436 % | -0.211 to 0.467 % | -0.255 to 0.422 % |
+| linearity | linearity.linearity_pct, 5 to 100 % of full scale | 0.5 % max | 0.0065 % | 0.0067 % | 0.0091 % |
 | zero_input | zero_input.out_mv, mean + 3 sigma of 30 seeds | 40 mV max | -3.78 to 16 mV |  |  |
 | swing_peak | rectify.out_peak_v, 0.65 V at 20 kHz | 2.55 V min |  | 2.601 V |  |
 | swing_floor | rectify.out_min_v, 0.65 V at 20 kHz | 0.1 V max |  | 0.052 V |  |
 | swing_mean_error | rectify.mean_error_pct, 0.65 V at 20 kHz | ±2 % |  | 0.062 % |  |
 | comparator_delay | comparator.delay_ns, 10 mV overdrive | 50 ns max | 25.4 ns | 26.7 ns | 24.3 ns |
-| shifter_phase_margin | shifter_loop.pm_deg, lowest of out at 0.1, 1.3, 2.6 V | 55 deg min | 65.9 deg | 72.4 deg | 59.3 deg |
-| gain_phase_margin | gain_loop.pm_deg, worse of common and differential mode | 55 deg min | 66.6 deg | 71.0 deg | 61.7 deg |
+| shifter_phase_margin | shifter_loop.pm_deg, lowest of out at 0.1, 1.3, 2.6 V | 55 deg min | 65.5 deg | 72.1 deg | 59.0 deg |
+| gain_phase_margin | gain_loop.pm_deg, worse of common and differential mode | 55 deg min | 66.6 deg | 71.0 deg | 61.8 deg |
 | bias_startup | startup.iref_ua, ramps of 1 us and 1 ms | 5 uA min | 10.4 uA | 8.58 uA | 13.3 uA |
 | power | rectify.power_mw, 0.5 V at 20, 50, 100 kHz | 5 mW max | 3.19 mW |  |  |
-| model_agreement | model.agreement_pct, 0.5 V at 50 kHz | 0.3 % max | 0.060 % | 0.077 % | 0.069 % |
+| model_agreement | model.agreement_pct, 0.5 V at 50 kHz | 0.3 % max | 0.062 % | 0.079 % | 0.070 % |
 | shifter_gain_error | shifter_dc.gain_err_1v3_pct, worse select state | ±0.3 % | 0.011 % | 0.042 % | -0.0092 % |
 | shifter_full_steering | shifter_dc.irs_v | 1.8 V min | 2.274 V | 2.052 V | 2.628 V |
-| shifter_residue | shifter_dc.residue_mv, 30 seeds | ±1.8 mV | -0.386 to 0.456 mV | -0.393 to 0.457 mV | -0.315 to 0.516 mV |
-| body_range | rectify.mean_error_pct, 40 mV at 50 kHz, 50 and 820 ohm, 0.1 and 1 nF | ±2 % | 0.285 % | 0.271 % | 0.521 % |
+| shifter_residue | shifter_dc.residue_mv, 30 seeds | ±1.8 mV | -0.386 to 0.456 mV | -0.393 to 0.458 mV | -0.315 to 0.516 mV |
+| body_range | rectify.mean_error_pct, 40 mV at 50 kHz, 50 and 820 ohm, 0.1 and 1 nF | ±2 % | 0.284 % | 0.270 % | 0.521 % |
 | comparator_edge | comparator.edge_ns, 10 to 90 % of sel and selb | 5 ns max | 0.993 ns | 1.22 ns | 0.881 ns |
 | opamp_gain | opamp.a0_db | 70 dB min | 81.6 dB | 82.2 dB | 80.5 dB |
 | opamp_bandwidth | opamp.ugb_mhz | 10 MHz min | 15.52 MHz | 17.17 MHz | 14.09 MHz |
 | gain_stage_gain | model_fit.fit_ad, fitted gain-stage gain | 1.996 to 2.004 | 1.99969 V/V | 1.99970 V/V | 1.99966 V/V |
-| shifter_bandwidth | model_fit.fit_fls_mhz, fitted level-shifter bandwidth | 2 MHz min | 3.75 MHz | 2.48 MHz | 5.44 MHz |
-| body_range_mismatch | rectify.mean_error_pct, 40 mV at 50 kHz, 50 ohm and 1 nF, 30 seeds | ±2 % | -0.589 to 1.27 % | -0.617 to 1.27 % | -0.324 to 1.48 % |
-| body_range_mismatch_stretch | same | ±1 % (stretch) | -0.589 to 1.27 % | -0.617 to 1.27 % | -0.324 to 1.48 % |
+| shifter_bandwidth | model_fit.fit_fls_mhz, fitted level-shifter bandwidth | 2 MHz min | 3.78 MHz | 2.51 MHz | 5.41 MHz |
+| body_range_mismatch | rectify.mean_error_pct, 40 mV at 50 kHz, 50 ohm and 1 nF, 30 seeds | ±2 % | -0.590 to 1.27 % | -0.618 to 1.27 % | -0.325 to 1.48 % |
+| body_range_mismatch_stretch | same | ±1 % (stretch) | -0.590 to 1.27 % | -0.618 to 1.27 % | -0.325 to 1.48 % |
 | comparator_offset | comparator_offset.offset_mv, 30 seeds | ±2.1 mV | -1.24 to 1.25 mV | -1.15 to 1.16 mV | -1.41 to 1.4 mV |
-| exchange_path | rectify.exchange_path_pct, 25 mV at 20 kHz, 50 ohm and 1 nF | 20 % max | 4.93 % | 4.92 % | 5.32 % |
-| exchange_skew | exchange_skew.exchange_path_pct, 4 ns skew both ways | 20 % max | 5.80 % | 6.29 % | 5.36 % |
+| exchange_path | rectify.exchange_path_pct, 25 mV at 20 kHz, 50 ohm and 1 nF | 20 % max | 4.99 % | 4.95 % | 5.36 % |
+| exchange_skew | exchange_skew.exchange_path_pct, 4 ns skew both ways | 20 % max | 5.82 % | 6.31 % | 5.39 % |
 | level_shifter: shifter_gain_error | shifter_alone.gain_err_1v3_pct, cell alone | ±0.3 % | 0.0091 % | 0.059 % | -0.020 % |
 
 Corners: typical is tt at 3.3 V and 27 C, slow is ss at 3.0 V and 0 C with slow resistors and
 capacitors, fast is ff at 3.6 V and 70 C with fast passives. Blank cells are corners that the row
 does not name. The crossings of the ranges (slow and hot, fast at low supply, passives against
-transistors) are in `doc/crossings.rst` (`make crossings`, run again on this design), where
+transistors) are in `doc/crossings.rst` (`make crossings`, last run on commit 8dd92db, before
+the sink array's tie columns), where
 every row holds. `signoff/level_shifter.toml` also passes DRC and LVS.
 `signoff/pending` is empty: every binding row is met, and no part of the specification is left
 to build.
@@ -85,11 +86,12 @@ the sel edges spans -0.87 to +0.60 mV over the 30 seeds at typical (sigma 0.35 m
 spread comes from the unexchanged input devices and cascodes of the level shifter, and at fast
 its mean alone is 0.58 % (`doc/offset_split.rst`).
 
-The model's long records (`make records`, `doc/records/`, made again on 2026-12-23 from this
-design's fits) hold the linearity over 40 amplitudes at 20, 50 and 100 kHz (at most 0.0046 % of
+The model's long records (`make records`, `doc/records/`, made on 2026-12-23 from the fits of
+commit 8dd92db, before the sink array's tie columns, which moved the fitted level-shifter
+bandwidth from 3.75 to 3.78 MHz at typical) hold the linearity over 40 amplitudes at 20, 50 and 100 kHz (at most 0.0046 % of
 the full-scale mean), the mean error from 10 to 200 kHz (-0.141 to +0.043 %) and over the body
 range with the source at 800 uA (-0.040 to +0.349 %). The noise is an estimate from .noise in each static select state
-(`doc/records/noise.rst`, `make noise` on this design): 104.3 nV/sqrt(Hz) input-referred at
+(`doc/records/noise.rst`, `make noise` on commit 8dd92db): 104.3 nV/sqrt(Hz) input-referred at
 50 kHz and 23.0 uV rms over the filter's bandwidth at typical.
 
 ## Use
@@ -99,7 +101,7 @@ xschem, Magic, KLayout, OpenVAF, tclsh and GNU make, and `signoff`, the project'
 must be installed for the checks to run. Only a last line of `SIGNOFF PASS` from `signoff run`
 is signed off. `SIGNOFF OPEN` means that every failing item stands in `signoff/pending`.
 
-    make run            # netlists and draws the cells, runs the channel once at typical (about 35 s)
+    make run            # netlists and draws the cells, runs the channel once at typical (about 80 s)
     make check          # netlists, layout, latch-up check, model, Tcl tests, then signoff run on every configuration
     make latchup        # LU.b on every part of each N+ region of the drawn level shifter
     make records        # the model's long records at each corner's fit (doc/records/)
@@ -113,7 +115,7 @@ is signed off. `SIGNOFF OPEN` means that every failing item stands in `signoff/p
     make pictures       # each schematic and symbol as a PNG under doc/cells/ (installs librsvg2-bin)
 
 `make run` is the first thing to try: one channel run at full scale and 50 kHz on the extracted
-level shifter (`benches/main.toml`, one measured period, 32 to 36 s on this machine), which
+level shifter (`benches/main.toml`, one measured period, 79 s on this machine on 2026-12-24), which
 prints the mean error, the output peak and minimum, the supply power, the swap offset and the
 exchange paths. `make check` is the
 test command that CI (`.ci/run`) calls after installing what is missing. The records, noise,
@@ -258,10 +260,16 @@ corner and compares it with the transistors at full scale and 50 kHz (`doc/model
 
 ## CI time
 
-A whole `.ci/run` on a clean clone with an empty HOME (commit 8dd92db, 2026-12-23) took 23
-minutes 51 seconds of wall time on 8 cores and 162 minutes of CPU, nearly all of it ngspice.
-The 205 rectify runs take 106 CPU-minutes, 180 of them the mismatch seeds of the two seeded rows
-at 0.5 V and at 40 mV. The 90 seeds each of comparator_offset and shifter_residue and the 30 of
-zero_input take most of the rest, and the five faults about 4 minutes of wall time. The runs are
-independent, so on 2 cores we expect about 85 minutes, well over the 30-minute aim; the 40 mV
-seeds alone add about 60 CPU-minutes.
+A whole `.ci/run` on a clean clone with an empty HOME (commit 8ca9420, 2026-12-24) took 61
+minutes 11 seconds of wall time on 8 cores and 413 minutes of CPU, nearly all of it ngspice.
+That misses both aims, 30 minutes on 8 cores and 180 CPU-minutes. The machine ran ngspice about
+2.2 times slower that day than on 2026-12-23, when the run of 8dd92db took 23 minutes 51 seconds
+and 162 CPU-minutes: `make run` took 76 s on 096460e and 79 s on 8ca9420 side by side on
+2026-12-24, against 32 to 36 s on 2026-12-23, so the tie columns add about 4 %.
+
+In the run of 8dd92db the 205 rectify runs took 106 of the 162 CPU-minutes, 180 of them the
+mismatch seeds of the two seeded rows at 0.5 V and at 40 mV, and the 90 seeds each of
+comparator_offset and shifter_residue and the 30 of zero_input most of the rest. In the run of
+8ca9420 the six faults took about 11 minutes of wall time. The runs are independent, so on 2
+cores we expect about 85 minutes at the speed of 2026-12-23 and about 210 minutes at that of
+2026-12-24, the latter over the 120 minutes that such a machine gives one CI run.
