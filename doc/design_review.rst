@@ -333,3 +333,31 @@ reported five cases.
      - ``layout/level_shifter.tcl`` redrawn for the new devices and drivers.
      - ``signoff/level_shifter.toml`` (DRC, LVS, its row and its fault) and every row of
        ``signoff/kokra.toml`` on the extracted cell.
+
+Findings on the drawn level shifter
+-----------------------------------
+
+A check of the drawn level shifter against the kit's rules, beyond what the kit's deck marks,
+named one finding. Its figures are from the extracted level shifter in the clean-clone CI run
+of commit 8ca9420.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 12 26 30
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - L1
+     - level_shifter:drc:level_shifter/LU.b. The fold sink units are 110 um tall inside one
+       ring, so the band from 22 to 96 um above the fold's lower edge lay over 20 um from a
+       substrate tie on 20 units. The kit's deck passes an N+ region once any part of it is
+       within reach, so it did not mark the band.
+     - Breaks the kit's latch-up rule.
+     - A 0.3 um tie column in each of the 21 gaps of the array, joined to the ring
+       (``doc/notes/sink_ties.rst``).
+     - ``make latchup`` (``layout/latchup.drc``, in ``make check``): 0 markers, 38 without the
+       columns. The fault sink_ties_missing is caught by it in ``signoff/level_shifter.toml``.
+       Row shifter_phase_margin at fast: 58.97 deg against 55.
